@@ -1,0 +1,42 @@
+telescopic_ota open-loop gain, ac bench
+.include ../netlist/telescopic_ota.spice
+.param vdd=1.8 vcm=1.0 ibias=10u cload=1p
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd ibias {ibias}
+vref vcm 0 {vcm}
+
+* cmfb clocks held with set a on the outputs and set b charging
+vphi1 phi1 0 {vdd}
+vphi1b phi1_b 0 0
+vphi2 phi2 0 0
+vphi2b phi2_b 0 {vdd}
+
+xdut vdd vss inp inn outp outn vcm ibias phi1 phi1_b phi2 phi2_b cmfb telescopic_ota
+
+* dc unity feedback through the inductors sets the input level to the output level
+lfbp outp inn 1G
+lfbn outn inp 1G
+vsigp sigp 0 dc 0 ac 0.5
+vsign sign 0 dc 0 ac 0.5 180
+cinp sigp inp 1
+cinn sign inn 1
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
+
+* dc-only servo on cmfb: holds the output level at vcm with no ac path
+ecm cmdrive 0 value={0.7 + 100*((v(outp)+v(outn))/2 - v(vcm))}
+lcm cmdrive cmfb 1G
+
+.control
+op
+print v(outp) v(outn) v(cmfb) v(xdut.tail) v(xdut.xn1) v(xdut.xp1) v(xdut.gn1) v(xdut.gp1) v(xdut.cmref) i(vdd)
+ac dec 20 1 10G
+let gain = db(v(outp)-v(outn))
+meas ac gain_db find gain at=1e3
+meas ac ugf_hz when gain=0
+let ugf_mhz = ugf_hz/1e6
+print ugf_mhz
+.endc
+.end
