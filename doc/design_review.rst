@@ -1,0 +1,272 @@
+Design review
+=============
+
+The residue amplifier of the 1.5-bit stage is a gain-boosted telescopic OTA
+with wide output swing and a symmetric-load switched-capacitor CMFB, built from
+SKY130 1.8 V devices. Before any design work the plan was reviewed for normal
+operation, for limits and mode changes, and for budgets. The thirteen findings
+of that review (Design review of the plan, R1 to R13) are kept here with the
+test or run that covers each.
+
+The project is at step 1 of the order of work. The OTA exists as hand sizes, a
+netlist written by ``polesize netlist``, the ``ac`` testbench and a layout in
+progress. A finding counts as covered only when its test exists and has been
+run, and at this step none has. Later steps are named by their number in the
+order of work (2 tables, 3 models, 4 sizing, 5 benches, 6 CACE and the ratio
+table, 7 layout and faults).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R1
+     - At ss −40 °C a kit transmission gate passing about 1.0 V measures
+       15 kΩ, which puts the feedback pole at 8 to 52 MHz against a 220 MHz
+       closed-loop bandwidth and stretches settling to 22 to 71 ns.
+     - high
+     - The MDAC and loop testbenches use clock-boosted NMOS switches on their
+       own supply. The sizing models include the switch resistance, and the
+       CMFB gates are sized at the worst corner.
+     - At this step the CMFB gates will be covered by a short ngspice sweep
+       of their on-resistance at ss −40 °C, not run yet. The switch model
+       against a direct sweep (step 4) and the ``loop`` and ``mdac`` benches
+       at ss −40 °C (step 5) are not built yet.
+   * - R2
+     - Sized with equation 3.11 as printed, the tail current comes out at
+       156 uA and settles in 20.4 ns, and equation 4.14 as printed asks a
+       booster gain near 7000 where 28 is right.
+     - high
+     - Both models are derived again in sympy from the circuit and carry unit
+       checks. The settling model is compared with a behavioural run.
+     - Step 3, the settling model against a tanh-cell testbench and the r_out
+       and A1 unit tests, not built yet.
+   * - R3
+     - The level shift of the SC CMFB has no loop gain, so a table-sized
+       replica that misses the gate voltage of MP by 57 mV at tt (85 mV worst
+       of 40 seeds) moves the output common mode by as much.
+     - high
+     - One unit finger width per device type, tables swept at that width, and
+       a replica made of one MP finger at the V_SD and current of MP. The
+       error budget is 20 mV.
+     - At this step it will be covered by the replica error (``cmfb`` minus
+       ``cmref`` in the operating point of the ``ac`` bench) at the nine PVT
+       points, not run yet. The table lookups (step 2) and ``mdac_mc`` with
+       40 samples (step 5) are not built yet.
+   * - R4
+     - With the booster bias removed, the cascodes either turn off and the
+       step never starts, or turn hard on and the output settles to a wrong
+       value within 8 ns, so the settling row does not fail.
+     - high
+     - The fault cuts the booster bias to a tenth, ``mdac`` also prints
+       ``final_error_mv``, and the tool predicts the faulted settling time.
+     - Step 7, the fault at zero and at a tenth in ``mdac`` and in the fault
+       entries of ``signoff run``, not built yet.
+   * - R5
+     - A booster input pair at a quarter width keeps about half its gm, so the
+       DC gain falls by only 3.7 to 6.4 dB and the fault flips its row only in
+       a marginal design.
+     - high
+     - Each booster is a differential pair with a current-mirror load, fed
+       through a source follower from the cascode source. A fault that the
+       design does not catch stays listed as unmet.
+     - At this step it will be covered by a check that the netlist contains
+       the differential pair and source-follower input of every booster
+       (MBN1A/B, MBN1S and the same devices of the other three), not run yet.
+       The predicted fault figures (step 4) and the fault entries (step 7)
+       are not built yet.
+   * - R6
+     - Counted from the limits and the way ``signoff`` schedules runs, CI
+       takes about 75 minutes on 2 cores against a limit of 60.
+     - high
+     - ``mdac`` stays within 30 s, mismatch runs on the 15 s ``mdac_mc``
+       bench, stretch rows share the binding runs, and CACE runs at tt
+       27 °C and at each figure's predicted worst point only.
+     - Step 1, ``make check`` on two cores with every step time in the CI
+       budget document, not run yet.
+   * - R7
+     - ``signoff`` runs a ratio fault on a clean copy that holds no CACE
+       results, so ``make check-ratios`` fails there and the fault is reported
+       broken.
+     - high
+     - CACE runs before ``signoff run`` and writes ``build/measured.csv``,
+       which the copies carry. ``make check-ratios`` only recomputes the
+       predictions.
+     - Steps 6 and 7, the ratio faults after ``make cace`` with no ngspice
+       call in their log, and a clean run without the file, not built yet.
+   * - R8
+     - A predicted miss makes ``polesize size`` exit non-zero and stops
+       ``make check`` before ``signoff run`` prints a verdict or the pending
+       list.
+     - high
+     - Exit 0 when every row is predicted met, 2 for a predicted miss with
+       every output written, 1 for a bad input with nothing written. The
+       Makefile accepts 0 and 2.
+     - Step 4, an unmeetable and a garbled specification case, not built yet.
+   * - R9
+     - During the 1 V step one input device is off for about 1.6 ns, the
+       booster pulls the cascode gate towards ground, and recovery takes 1.1
+       to 2.7 ns against a 1.5 ns margin.
+     - medium
+     - The booster output excursion is limited so that the cascodes keep
+       conducting, and sizing checks excursion and recovery at ss −40 °C and
+       ff 125 °C.
+     - Step 4, the recovery model, and step 5, ``mdac`` printing the booster
+       outputs with and without the limit, not built yet.
+   * - R10
+     - Holding both outputs at ``vcm`` ∓ 0.25 V in φ1 resets the common mode
+       every period, and the bench reads 23.6 mV for a true 15 mV error.
+     - medium
+     - The previous residue is held by one floating source between the
+       outputs, which leaves the common mode to the CMFB.
+     - Step 5, ``mdac`` with a 15 mV source in series with the replica, held
+       and free, not built yet.
+   * - R11
+     - At the high capacitor corner a 1 pF MIM unit is 1.124 pF and settling
+       slows from 5.77 to 6.35 ns, and picking the worst corner on gm/ID
+       misses ss at 125 °C.
+     - medium
+     - The corner set carries res and cap, MIM capacitance is scaled per
+       corner, and the worst corner is picked on the predicted figure.
+     - Step 4, the worst-corner selection test with unequal values, and
+       step 6, the ratio table at ss 125 °C, not built yet.
+   * - R12
+     - The ``cmfb`` node has no DC path and starts at 0.90 V, so MP is off and
+       the CMFB needs 11 to 26 periods to converge.
+     - medium
+     - ``mdac`` and ``mdac_mc`` preset ``xdut.cmfb`` by ``.ic`` without
+       ``uic``, take their period count from the CMFB model and print
+       ``cm_drift_mv``.
+     - Step 5, ``mdac`` at tt −40 °C with and without the ``.ic``, agreeing
+       within 1 mV, not built yet.
+   * - R13
+     - An extracted ``mdac`` deck of 240 ns takes 88 s at a 20 ps step and
+       40 s at 50 ps, and a full save writes about 220 MB per run.
+     - medium
+     - Two periods precede the measured step, the last amplify phase is held
+       40 ns, the maximum step is 50 ps, and only the outputs, ``cmfb`` and
+       the ``vdd`` current are saved.
+     - Step 5, one case at 20 ps and at 50 ps with ``.meas`` and the NumPy
+       settling time within 0.1 ns, not built yet.
+
+Second review of the plan
+-------------------------
+
+Two further cases were found by reading the plan and the specification. Both
+hold. They concern the ``mdac`` and ``mdac_mc`` benches of step 5, so each is
+settled here as a rule that those benches must follow, and each stays on the
+pending list until the bench exists. The arithmetic of each case was checked
+with ideal behavioural elements only, not with the OTA. Both runs are under
+``tests/cases/issue6`` and exit non-zero when a figure leaves its expected
+value by more than 10 %.
+
+CMFB read before it has settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``mdac_mc`` presets C2 at the nominal level shift and reads the common mode at
+the end of its regular amplify phase, three refreshes after the preset. Every
+refresh moves C2 by C1/(C1 + C2) of the remaining error, which is 20 % with
+C2 = 4·C1. A sample whose replica is 50 mV off is therefore read at about half
+its error and passes the 30 mV row while the circuit settles at 50 mV.
+
+The case was run as a behavioural ngspice testbench of the symmetric-load CMFB
+(the thesis (Design of Low-Supply-Voltage, Low-Power Pipeline A/D
+Converters), section 4.3, figure 4-6) with C1 = 50 fF and C2 = 200 fF per side, ideal
+switches, a 50 MS/s clock, and an ideal transconductor (4 mS into 1 pF per
+output, 0.64 pF on the MP gates) in place of the OTA. The figures below come
+from ``python3 tests/cases/issue6/cmfb_convergence.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - refreshes after preset
+     - error read (mV)
+     - phase
+   * - 1
+     - 10.0
+     - zero-input amplify phase
+   * - 2
+     - 18.0
+     - sampling phase
+   * - 3
+     - 24.4
+     - regular amplify phase, the value ``mdac_mc`` reads
+   * - 18
+     - 49.1
+     - first within 1 mV of the settled value (9 clock periods)
+   * - 39
+     - 49.99
+     - settled
+
+The common-mode change between the two amplify phases is 14.4 mV, and no limit
+bounds it. The ratio per refresh is exactly C2/(C1 + C2) as long as the
+common-mode loop settles within a half period, because ``cmfb`` returns to the
+same voltage after each refresh and the MP gate capacitance drops out.
+
+Outcome: not built yet. The step-5 benches must follow this rule.
+
+* ``mdac_mc`` runs from the preset for the number of periods that the CMFB
+  model gives for the worst expected replica error to settle within 1 mV
+  before its zero-input and regular phases. For 50 mV at C2 = 4·C1 that is
+  9 periods.
+* ``mdac`` and ``mdac_mc`` each carry a goal of ``cm_drift_mv`` ≤ 1 mV. With
+  C2 = 4·C1 a drift of 1 mV over one period leaves at most 1.8 mV still to
+  settle.
+* The longer ``mdac_mc`` run is measured against its 15 s budget. Should it
+  exceed it, a preset taken from the sample's own replica in a first operating
+  point shortens the run, and the drift goal still applies.
+
+The two periods that precede the measured step of ``mdac`` (R13) hold only
+while its drift goal is met.
+
+Charge sharing takes part of the step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the φ2 edge Cf, charged to the input during φ1, is connected to the output,
+which still holds the previous residue of −0.5 V on its own capacitance.
+Charge is shared through the switches before the OTA has moved, so part of
+the 1 V step is made without it, and how much depends on the input and decision
+that give the +0.5 V residue. With Cs = Cf = 1 pF, Cin = 0.2 pF and 0.75 pF on
+each output the three cases are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 35 35
+
+   * - D
+     - Vin (V)
+     - output after the edge (V)
+     - step left to the OTA (V)
+   * - +1
+     - 0.5
+     - −0.079
+     - 0.579
+   * - 0
+     - 0.25
+     - −0.272
+     - 0.772
+   * - −1
+     - 0
+     - −0.465
+     - 0.965
+
+The figures come from ``python3 tests/cases/issue6/charge_sharing.py``, which
+solves the charge balance exactly and runs an ngspice transient of the same
+stage with ideal switches and no OTA. The two agree within 1 uV. A bench that
+measures D = +1 at Vin = 0.5 V asks the OTA for only 58 % of the step and can
+pass a slow OTA. D = −1 at Vin = 0 lies at the edge of what the 1.5-bit
+redundancy corrects (a comparator offset of Vref/4) and leaves 96.5 % of the
+step.
+
+Outcome: not built yet. The measured amplify phase of ``mdac`` is D = −1 with
+Vin = 0 after the −0.5 V hold, and the bench definition must say so. The
+settling model of step 3 must start from the same case, with the step left
+after charge sharing in place of the full 1 V.
