@@ -31,7 +31,9 @@ lcm cmdrive cmfb 1G
 
 .control
 op
-print v(outp) v(outn) v(cmfb) v(xdut.tail) v(xdut.xn1) v(xdut.xp1) v(xdut.gn1) v(xdut.gp1) v(xdut.cmref) i(vdd)
+* replica bias against the gate level that mp needs, with the servo holding the output level at vcm
+let replica_error_mv = 1000*(v(cmfb) - v(xdut.cmref))
+print replica_error_mv
 ac dec 20 1 10G
 let gain = db(v(outp)-v(outn))
 meas ac gain_db find gain at=1e3

@@ -44,8 +44,7 @@ set devices {
     {name MB1 model nfet w 4 l 0.5 fingers 1 pins {d pbias g ibias s vss b vss}}
     {name MB2 model pfet w 4 l 0.5 fingers 2 pins {d pbias g pbias s vdd b vdd}}
     {name MRN model pfet w 4 l 0.5 fingers 2 pins {d vrefn g pbias s vdd b vdd}}
-    {name MRNS model nfet w 4 l 0.5 fingers 1 pins {d vrefn g vrefn s xnref b vss}}
-    {name MRNT model nfet w 4 l 20 fingers 1 pins {d xnref g vdd s tail b vss}}
+    {name MRNS model nfet w 4 l 8 fingers 1 pins {d vrefn g vrefn s tail b vss}}
     {name MRPT model pfet w 4 l 6 fingers 1 pins {d xpref g vss s vdd b vdd}}
     {name MRPS model pfet w 4 l 0.5 fingers 2 pins {d vrefp g vrefp s xpref b vdd}}
     {name MRP model nfet w 4 l 0.5 fingers 1 pins {d vrefp g ibias s vss b vss}}
@@ -55,39 +54,39 @@ set devices {
     {name C2P model mim w 10 l 10 fingers 1 pins {top cmfb bottom outp}}
     {name C2N model mim w 10 l 10 fingers 1 pins {top cmfb bottom outn}}
     {name C1AP model mim w 5 l 5 fingers 1 pins {top c1t_ap bottom c1b_ap}}
-    {name SAPVN model nfet w 4 l 0.15 fingers 1 pins {d c1b_ap g phi1 s vcm b vss}}
-    {name SAPVP model pfet w 4 l 0.15 fingers 1 pins {d c1b_ap g phi1_b s vcm b vdd}}
-    {name SAPON model nfet w 4 l 0.15 fingers 1 pins {d c1b_ap g phi2 s outp b vss}}
-    {name SAPOP model pfet w 4 l 0.15 fingers 1 pins {d c1b_ap g phi2_b s outp b vdd}}
-    {name SAPRN model nfet w 4 l 0.15 fingers 1 pins {d c1t_ap g phi1 s cmref b vss}}
-    {name SAPRP model pfet w 4 l 0.15 fingers 1 pins {d c1t_ap g phi1_b s cmref b vdd}}
-    {name SAPFN model nfet w 4 l 0.15 fingers 1 pins {d c1t_ap g phi2 s cmfb b vss}}
-    {name SAPFP model pfet w 4 l 0.15 fingers 1 pins {d c1t_ap g phi2_b s cmfb b vdd}}
+    {name SAPVN model nfet w 4 l 0.15 fingers 2 pins {d c1b_ap g phi1 s vcm b vss}}
+    {name SAPVP model pfet w 4 l 0.15 fingers 2 pins {d c1b_ap g phi1_b s vcm b vdd}}
+    {name SAPON model nfet w 4 l 0.15 fingers 2 pins {d c1b_ap g phi2 s outp b vss}}
+    {name SAPOP model pfet w 4 l 0.15 fingers 2 pins {d c1b_ap g phi2_b s outp b vdd}}
+    {name SAPRN model nfet w 4 l 0.15 fingers 2 pins {d c1t_ap g phi1 s cmref b vss}}
+    {name SAPRP model pfet w 4 l 0.15 fingers 2 pins {d c1t_ap g phi1_b s cmref b vdd}}
+    {name SAPFN model nfet w 4 l 0.15 fingers 2 pins {d c1t_ap g phi2 s cmfb b vss}}
+    {name SAPFP model pfet w 4 l 0.15 fingers 2 pins {d c1t_ap g phi2_b s cmfb b vdd}}
     {name C1AN model mim w 5 l 5 fingers 1 pins {top c1t_an bottom c1b_an}}
-    {name SANVN model nfet w 4 l 0.15 fingers 1 pins {d c1b_an g phi1 s vcm b vss}}
-    {name SANVP model pfet w 4 l 0.15 fingers 1 pins {d c1b_an g phi1_b s vcm b vdd}}
-    {name SANON model nfet w 4 l 0.15 fingers 1 pins {d c1b_an g phi2 s outn b vss}}
-    {name SANOP model pfet w 4 l 0.15 fingers 1 pins {d c1b_an g phi2_b s outn b vdd}}
-    {name SANRN model nfet w 4 l 0.15 fingers 1 pins {d c1t_an g phi1 s cmref b vss}}
-    {name SANRP model pfet w 4 l 0.15 fingers 1 pins {d c1t_an g phi1_b s cmref b vdd}}
-    {name SANFN model nfet w 4 l 0.15 fingers 1 pins {d c1t_an g phi2 s cmfb b vss}}
-    {name SANFP model pfet w 4 l 0.15 fingers 1 pins {d c1t_an g phi2_b s cmfb b vdd}}
+    {name SANVN model nfet w 4 l 0.15 fingers 2 pins {d c1b_an g phi1 s vcm b vss}}
+    {name SANVP model pfet w 4 l 0.15 fingers 2 pins {d c1b_an g phi1_b s vcm b vdd}}
+    {name SANON model nfet w 4 l 0.15 fingers 2 pins {d c1b_an g phi2 s outn b vss}}
+    {name SANOP model pfet w 4 l 0.15 fingers 2 pins {d c1b_an g phi2_b s outn b vdd}}
+    {name SANRN model nfet w 4 l 0.15 fingers 2 pins {d c1t_an g phi1 s cmref b vss}}
+    {name SANRP model pfet w 4 l 0.15 fingers 2 pins {d c1t_an g phi1_b s cmref b vdd}}
+    {name SANFN model nfet w 4 l 0.15 fingers 2 pins {d c1t_an g phi2 s cmfb b vss}}
+    {name SANFP model pfet w 4 l 0.15 fingers 2 pins {d c1t_an g phi2_b s cmfb b vdd}}
     {name C1BP model mim w 5 l 5 fingers 1 pins {top c1t_bp bottom c1b_bp}}
-    {name SBPVN model nfet w 4 l 0.15 fingers 1 pins {d c1b_bp g phi2 s vcm b vss}}
-    {name SBPVP model pfet w 4 l 0.15 fingers 1 pins {d c1b_bp g phi2_b s vcm b vdd}}
-    {name SBPON model nfet w 4 l 0.15 fingers 1 pins {d c1b_bp g phi1 s outp b vss}}
-    {name SBPOP model pfet w 4 l 0.15 fingers 1 pins {d c1b_bp g phi1_b s outp b vdd}}
-    {name SBPRN model nfet w 4 l 0.15 fingers 1 pins {d c1t_bp g phi2 s cmref b vss}}
-    {name SBPRP model pfet w 4 l 0.15 fingers 1 pins {d c1t_bp g phi2_b s cmref b vdd}}
-    {name SBPFN model nfet w 4 l 0.15 fingers 1 pins {d c1t_bp g phi1 s cmfb b vss}}
-    {name SBPFP model pfet w 4 l 0.15 fingers 1 pins {d c1t_bp g phi1_b s cmfb b vdd}}
+    {name SBPVN model nfet w 4 l 0.15 fingers 2 pins {d c1b_bp g phi2 s vcm b vss}}
+    {name SBPVP model pfet w 4 l 0.15 fingers 2 pins {d c1b_bp g phi2_b s vcm b vdd}}
+    {name SBPON model nfet w 4 l 0.15 fingers 2 pins {d c1b_bp g phi1 s outp b vss}}
+    {name SBPOP model pfet w 4 l 0.15 fingers 2 pins {d c1b_bp g phi1_b s outp b vdd}}
+    {name SBPRN model nfet w 4 l 0.15 fingers 2 pins {d c1t_bp g phi2 s cmref b vss}}
+    {name SBPRP model pfet w 4 l 0.15 fingers 2 pins {d c1t_bp g phi2_b s cmref b vdd}}
+    {name SBPFN model nfet w 4 l 0.15 fingers 2 pins {d c1t_bp g phi1 s cmfb b vss}}
+    {name SBPFP model pfet w 4 l 0.15 fingers 2 pins {d c1t_bp g phi1_b s cmfb b vdd}}
     {name C1BN model mim w 5 l 5 fingers 1 pins {top c1t_bn bottom c1b_bn}}
-    {name SBNVN model nfet w 4 l 0.15 fingers 1 pins {d c1b_bn g phi2 s vcm b vss}}
-    {name SBNVP model pfet w 4 l 0.15 fingers 1 pins {d c1b_bn g phi2_b s vcm b vdd}}
-    {name SBNON model nfet w 4 l 0.15 fingers 1 pins {d c1b_bn g phi1 s outn b vss}}
-    {name SBNOP model pfet w 4 l 0.15 fingers 1 pins {d c1b_bn g phi1_b s outn b vdd}}
-    {name SBNRN model nfet w 4 l 0.15 fingers 1 pins {d c1t_bn g phi2 s cmref b vss}}
-    {name SBNRP model pfet w 4 l 0.15 fingers 1 pins {d c1t_bn g phi2_b s cmref b vdd}}
-    {name SBNFN model nfet w 4 l 0.15 fingers 1 pins {d c1t_bn g phi1 s cmfb b vss}}
-    {name SBNFP model pfet w 4 l 0.15 fingers 1 pins {d c1t_bn g phi1_b s cmfb b vdd}}
+    {name SBNVN model nfet w 4 l 0.15 fingers 2 pins {d c1b_bn g phi2 s vcm b vss}}
+    {name SBNVP model pfet w 4 l 0.15 fingers 2 pins {d c1b_bn g phi2_b s vcm b vdd}}
+    {name SBNON model nfet w 4 l 0.15 fingers 2 pins {d c1b_bn g phi1 s outn b vss}}
+    {name SBNOP model pfet w 4 l 0.15 fingers 2 pins {d c1b_bn g phi1_b s outn b vdd}}
+    {name SBNRN model nfet w 4 l 0.15 fingers 2 pins {d c1t_bn g phi2 s cmref b vss}}
+    {name SBNRP model pfet w 4 l 0.15 fingers 2 pins {d c1t_bn g phi2_b s cmref b vdd}}
+    {name SBNFN model nfet w 4 l 0.15 fingers 2 pins {d c1t_bn g phi1 s cmfb b vss}}
+    {name SBNFP model pfet w 4 l 0.15 fingers 2 pins {d c1t_bn g phi1_b s cmfb b vdd}}
 }

@@ -41,8 +41,7 @@ XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=1
 XMB1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=1
 XMB2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 m=2
 XMRN vrefn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 m=2
-XMRNS vrefn vrefn xnref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=1
-XMRNT xnref vdd tail vss sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 m=1
+XMRNS vrefn vrefn tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 m=1
 XMRPT xpref vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 nf=1 m=1
 XMRPS vrefp vrefp xpref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 m=2
 XMRP vrefp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=1
@@ -52,39 +51,39 @@ XMRR cmref ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=1
 XC2P cmfb outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 XC2N cmfb outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 XC1AP c1t_ap c1b_ap sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
-XSAPVN c1b_ap phi1 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSAPVP c1b_ap phi1_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSAPON c1b_ap phi2 outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSAPOP c1b_ap phi2_b outp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSAPRN c1t_ap phi1 cmref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSAPRP c1t_ap phi1_b cmref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSAPFN c1t_ap phi2 cmfb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSAPFP c1t_ap phi2_b cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
+XSAPVN c1b_ap phi1 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSAPVP c1b_ap phi1_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSAPON c1b_ap phi2 outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSAPOP c1b_ap phi2_b outp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSAPRN c1t_ap phi1 cmref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSAPRP c1t_ap phi1_b cmref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSAPFN c1t_ap phi2 cmfb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSAPFP c1t_ap phi2_b cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
 XC1AN c1t_an c1b_an sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
-XSANVN c1b_an phi1 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSANVP c1b_an phi1_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSANON c1b_an phi2 outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSANOP c1b_an phi2_b outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSANRN c1t_an phi1 cmref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSANRP c1t_an phi1_b cmref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSANFN c1t_an phi2 cmfb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSANFP c1t_an phi2_b cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
+XSANVN c1b_an phi1 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSANVP c1b_an phi1_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSANON c1b_an phi2 outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSANOP c1b_an phi2_b outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSANRN c1t_an phi1 cmref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSANRP c1t_an phi1_b cmref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSANFN c1t_an phi2 cmfb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSANFP c1t_an phi2_b cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
 XC1BP c1t_bp c1b_bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
-XSBPVN c1b_bp phi2 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBPVP c1b_bp phi2_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBPON c1b_bp phi1 outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBPOP c1b_bp phi1_b outp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBPRN c1t_bp phi2 cmref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBPRP c1t_bp phi2_b cmref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBPFN c1t_bp phi1 cmfb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBPFP c1t_bp phi1_b cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
+XSBPVN c1b_bp phi2 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBPVP c1b_bp phi2_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBPON c1b_bp phi1 outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBPOP c1b_bp phi1_b outp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBPRN c1t_bp phi2 cmref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBPRP c1t_bp phi2_b cmref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBPFN c1t_bp phi1 cmfb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBPFP c1t_bp phi1_b cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
 XC1BN c1t_bn c1b_bn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
-XSBNVN c1b_bn phi2 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBNVP c1b_bn phi2_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBNON c1b_bn phi1 outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBNOP c1b_bn phi1_b outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBNRN c1t_bn phi2 cmref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBNRP c1t_bn phi2_b cmref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBNFN c1t_bn phi1 cmfb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1
-XSBNFP c1t_bn phi1_b cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=1
+XSBNVN c1b_bn phi2 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBNVP c1b_bn phi2_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBNON c1b_bn phi1 outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBNOP c1b_bn phi1_b outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBNRN c1t_bn phi2 cmref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBNRP c1t_bn phi2_b cmref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBNFN c1t_bn phi1 cmfb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
+XSBNFP c1t_bn phi1_b cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
 .ends

@@ -2,8 +2,9 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from . import netlist, sizes
+from . import netlist, sizes, spice
 
 
 def _netlist(arguments):
@@ -17,6 +18,23 @@ def _netlist(arguments):
     return 0
 
 
+def _deck(arguments):
+    try:
+        text = arguments.deck.read_text()
+        folder = arguments.folder or f"build/decks/{arguments.deck.stem}_{arguments.corner}_{arguments.temp:g}"
+        output = spice.run(spice.deck(text, arguments.corner, arguments.temp, arguments.include), folder)
+    except (OSError, spice.SpiceError) as error:
+        print(f"polesize deck: {error}", file=sys.stderr)
+        return 1
+    found = spice.values(output)
+    if not found:
+        print(f"polesize deck: {arguments.deck} printed no 'name = number' line", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="polesize", description="Sizing of pipeline-stage residue amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -26,6 +44,14 @@ def main(argv=None):
     command.add_argument("--spice", required=True, help="SPICE subcircuit to write")
     command.add_argument("--tcl", required=True, help="Tcl device list for the layout script")
     command.set_defaults(run=_netlist)
+
+    command = commands.add_parser("deck", help="run an ngspice deck on the kit's models at one corner")
+    command.add_argument("deck", type=Path, help="deck with a title line; its own .lib, .include and .temp lines are dropped")
+    command.add_argument("--corner", default="tt", choices=spice.CORNERS)
+    command.add_argument("--temp", type=float, default=27.0)
+    command.add_argument("--include", action="append", default=[], help="file to include, such as the block's netlist")
+    command.add_argument("--folder", help="run folder (default under build/decks)")
+    command.set_defaults(run=_deck)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -1,0 +1,64 @@
+"""Batch ngspice runs on the kit's models, one thread and one folder each."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SpiceError(Exception):
+    """An ngspice run that failed or printed an error."""
+
+
+def models(corner):
+    if corner not in CORNERS:
+        raise SpiceError(f"unknown corner {corner!r}; the set is {', '.join(CORNERS)}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    library = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.exists():
+        raise SpiceError(f"no model library at {library}")
+    return f".lib {library} {corner}"
+
+
+def deck(text, corner, temp, includes=()):
+    lines = text.split("\n")
+    head = [lines[0], models(corner), f".temp {temp}"]
+    head += [f".include {Path(path).resolve()}" for path in includes]
+    body = [line for line in lines[1:] if not re.match(r"(?i)\s*\.(include|lib|temp)\b", line)]
+    return "\n".join(head + body)
+
+
+def run(text, folder, timeout_s=300):
+    """Run a deck in its own folder and return what ngspice printed."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.spice").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout_s, env=environment)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout_s} s in {folder}") from None
+    output = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(output)
+    errors = [line for line in output.split("\n") if re.match(r"(?i)^\s*error\b|.*\bfailed!$", line)]
+    if done.returncode != 0 or errors:
+        raise SpiceError(f"ngspice failed in {folder}: {(errors or [f'exit {done.returncode}'])[0].strip()}")
+    return output
+
+
+def values(output):
+    """Every 'name = number' line that ngspice printed, by name."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)", output):
+        found[name.lower()] = float(value)
+    return found

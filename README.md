@@ -1,0 +1,33 @@
+# polesize-ota
+
+polesize-ota sizes the residue amplifier of a 1.5-bit pipeline ADC stage on SKY130 1.8 V devices, with the power-reduction models of the thesis Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters (chapters 3 and 4). Every block it sizes is drawn in Magic and proven in ngspice, Magic, netgen and `signoff`. The first block is a gain-boosted telescopic OTA with a switched-capacitor CMFB, for a 50 MS/s MDAC stage, signed off at tt, ss and ff from −40 to 125 °C.
+
+At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, and `signoff` judges the layout and the `ac` testbench on the extracted netlist.
+
+## Set-up
+
+The project needs a machine with Python 3.11, ngspice 45, Magic 8.3, netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command on the PATH. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+Two commands serve on a fresh machine. Each creates the virtual environment under `build/venv` on first use.
+
+| command | what it does |
+|---|---|
+| `make signoff` | writes the netlist of the default block from `design/telescopic_ota/sizes.toml`, draws its layout and runs `signoff run signoff/telescopic_ota.toml` |
+| `make check` | runs the unit tests, draws the layout from the committed views, runs `signoff run` whole and prints `signoff/pending` |
+
+CI runs `.ci/run`, which installs the Debian packages that are missing and then runs `make check`.
+
+## Files
+
+| path | content |
+|---|---|
+| `design/telescopic_ota/sizes.toml` | device sizes, the only hand-edited description of the circuit |
+| `netlist/telescopic_ota.spice` | schematic netlist, written by `polesize netlist` |
+| `layout/telescopic_ota_sizes.tcl` | device list for the layout, written by `polesize netlist` |
+| `layout/telescopic_ota.tcl` | Magic script that draws the block into `build/gds` and `build/lef` |
+| `benches/` | ngspice testbenches that `signoff` runs |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | first-cut hand calculation, CI budget, design review |
+| `tests/` | unit tests, their case files and fault patches |
+
+After an edit of the sizes, `make netlist` rewrites both generated views, which are committed. A test fails when they differ from what the sizes give.
