@@ -9,9 +9,10 @@ of that review (Design review of the plan, R1 to R13) are kept here with the
 test or run that covers each.
 
 The project is at step 1 of the order of work. The OTA exists as hand sizes, a
-netlist written by ``polesize netlist``, the ``ac`` testbench and a layout in
-progress. A finding counts as covered only when its test exists and has been
-run, and at this step none has. Later steps are named by their number in the
+netlist written by ``polesize netlist``, a Magic layout and the ``ac``
+testbench on the extracted netlist. A finding counts as covered only when its
+test exists and has been run. At this step that holds for parts of R1, R3 and
+R5, and for the CI timing of R6. Later steps are named by their number in the
 order of work (2 tables, 3 models, 4 sizing, 5 benches, 6 CACE and the ratio
 table, 7 layout and faults).
 
@@ -35,8 +36,10 @@ Findings
      - The MDAC and loop testbenches use clock-boosted NMOS switches on their
        own supply. The sizing models include the switch resistance, and the
        CMFB gates are sized at the worst corner.
-     - At this step the CMFB gates will be covered by a short ngspice sweep
-       of their on-resistance at ss −40 °C, not run yet. The switch model
+     - The CMFB gates: ``doc/first_cut/cmfb_switch.spice`` swept from 0.5 to
+       1.3 V at tt 27 °C, ss −40 °C and ff 125 °C (``make first-cut``). Two
+       fingers of each type measure 25.1 kΩ at worst, at ss −40 °C near 1.0 V,
+       which is 7.4 time constants on C1 in a half period. The switch model
        against a direct sweep (step 4) and the ``loop`` and ``mdac`` benches
        at ss −40 °C (step 5) are not built yet.
    * - R2
@@ -56,10 +59,11 @@ Findings
      - One unit finger width per device type, tables swept at that width, and
        a replica made of one MP finger at the V_SD and current of MP. The
        error budget is 20 mV.
-     - At this step it will be covered by the replica error (``cmfb`` minus
-       ``cmref`` in the operating point of the ``ac`` bench) at the nine PVT
-       points, not run yet. The table lookups (step 2) and ``mdac_mc`` with
-       40 samples (step 5) are not built yet.
+     - The ``replica_error`` row of the project's configuration: ``cmfb``
+       minus ``cmref`` in the operating point of the ``ac`` bench, on the
+       extracted netlist at the nine PVT points of ``signoff run``, within
+       ±20 mV. The table lookups (step 2) and ``mdac_mc`` with 40 samples
+       (step 5) are not built yet.
    * - R4
      - With the booster bias removed, the cascodes either turn off and the
        step never starts, or turn hard on and the output settles to a wrong
@@ -77,11 +81,11 @@ Findings
      - Each booster is a differential pair with a current-mirror load, fed
        through a source follower from the cascode source. A fault that the
        design does not catch stays listed as unmet.
-     - At this step it will be covered by a check that the netlist contains
-       the differential pair and source-follower input of every booster
-       (MBN1A/B, MBN1S and the same devices of the other three), not run yet.
-       The predicted fault figures (step 4) and the fault entries (step 7)
-       are not built yet.
+     - ``tests/test_netlist.py`` checks that each of the four boosters has
+       a sensing device on its cascode source, a matched differential pair on
+       the sensed level and the reference, its tail and a current-mirror load
+       driving the cascode gate. The predicted fault figures (step 4) and
+       the fault entries (step 7) are not built yet.
    * - R6
      - Counted from the limits and the way ``signoff`` schedules runs, CI
        takes about 75 minutes on 2 cores against a limit of 60.

@@ -4,7 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import netlist, sizes, spice
+import os
+
+from . import netlist, sizes, spice, twopass
 
 
 def _netlist(arguments):
@@ -35,6 +37,22 @@ def _deck(arguments):
     return 0
 
 
+def _bench(arguments):
+    try:
+        names = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir")}
+    except KeyError as missing:
+        print(f"polesize bench: {missing.args[0]} is not set; signoff runs this command", file=sys.stderr)
+        return 1
+    try:
+        figures = twopass.run(arguments.deck, names["header"], names["netlist"], Path(names["dir"]) / "twopass", arguments.cell)
+    except (OSError, twopass.BenchError) as error:
+        print(f"polesize bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="polesize", description="Sizing of pipeline-stage residue amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -52,6 +70,11 @@ def main(argv=None):
     command.add_argument("--include", action="append", default=[], help="file to include, such as the block's netlist")
     command.add_argument("--folder", help="run folder (default under build/decks)")
     command.set_defaults(run=_deck)
+
+    command = commands.add_parser("bench", help="run a bench on signoff's extracted netlist, started from its shorted-wire operating point")
+    command.add_argument("deck", type=Path, help="bench deck that instantiates the cell")
+    command.add_argument("--cell", required=True, help="cell that the deck instantiates")
+    command.set_defaults(run=_bench)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

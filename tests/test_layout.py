@@ -1,0 +1,47 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MAGIC_RC = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def cascode_fingers(extracted, gate, drain):
+    """Devices of the extracted netlist whose gate and one side are on the named nets."""
+    count = 0
+    for line in extracted.read_text().split("\n"):
+        words = line.split()
+        if not words or not words[0].startswith("X") or "sky130_fd_pr__nfet_01v8" not in words:
+            continue
+        nets = [word.split("__")[0] for word in words[1:5]]
+        if nets[1] == gate and drain in (nets[0], nets[2]):
+            count += int(re.search(r"\bm=(\d+)", line)[1]) if re.search(r"\bm=(\d+)", line) else 1
+    return count
+
+
+def test_changed_finger_count_redraws(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", ".venv", "__pycache__"))
+    sizes = copy / "design/telescopic_ota/sizes.toml"
+    text, count = re.subn(r'(name = "MNC1"\n(?:.*\n){2})fingers = 12\n', r"\1fingers = 14\n", sizes.read_text())
+    assert count == 1
+    sizes.write_text(text)
+
+    steps = [
+        [sys.executable, "-m", "polesize", "netlist", "design/telescopic_ota/sizes.toml",
+         "--spice", "netlist/telescopic_ota.spice", "--tcl", "layout/telescopic_ota_sizes.tcl"],
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_RC), "layout/telescopic_ota.tcl"],
+        ["signoff", "extract", "signoff/telescopic_ota.toml"],
+    ]
+    (copy / "build/gds").mkdir(parents=True)
+    (copy / "build/lef").mkdir(parents=True)
+    for step in steps:
+        done = subprocess.run(step, cwd=copy, capture_output=True, text=True, timeout=900)
+        assert done.returncode == 0, f"{step[0]}: {done.stdout[-2000:]}{done.stderr[-2000:]}"
+
+    assert "m=14" in (copy / "netlist/telescopic_ota.spice").read_text().split("XMNC1 ")[1].split("\n")[0]
+    assert cascode_fingers(copy / "build/extracted/telescopic_ota.spice", "gn1", "outn") == 14
+    assert cascode_fingers(copy / "build/extracted/telescopic_ota.spice", "gn2", "outp") == 12

@@ -48,7 +48,7 @@ The booster gains follow from their pair and load: A1 = gm/(gds_pair + gds_load)
 | PMOS, (1 + 44)·2.75 mS/(79.4 uS·50.9 uS) | 30.6 |
 | in parallel | 4.1 |
 
-The gain is gm1·r_out = 4.06 mS·4.1 MΩ = 16 700, or 84.4 dB. The `ac` bench on the schematic measured 85.7 dB at tt 27 °C and 79.6 to 88.3 dB over the nine PVT points (`signoff sim signoff/telescopic_ota.toml ac --schematic`), so the hand figure is within 1.3 dB of the simulation.
+The gain is gm1·r_out = 4.06 mS·4.1 MΩ = 16 700, or 84.4 dB. The `ac` bench on the schematic measured 85.7 dB at tt 27 °C and 79.6 to 88.3 dB over the nine PVT points (`signoff sim signoff/telescopic_ota.toml ac --schematic`), so the hand figure is within 1.3 dB of the simulation. On the extracted netlist `signoff run` measured 85.6 dB at tt 27 °C and 79.6 to 88.2 dB over the nine points.
 
 ## Feedback factor and load
 
@@ -57,7 +57,7 @@ The MDAC of the plan has Cs = Cf = 1 pF and CL = 0.5 pF per side. The OTA input 
 - β = Cf/(Cs + Cf + Cin) = 1/2.05 = 0.49
 - C_Leff = CL + Cf·(Cs + Cin)/(Cs + Cf + Cin) + C_cmfb + C_out = 0.5 + 0.51 + 0.26 + 0.10 = 1.37 pF
 
-C_cmfb is C2 plus the C1 that is connected at the time (208 fF + 54 fF from the kit's area and fringe figures), because `cmfb` is a virtual ground for the differential signal. C_out is an estimate of the drain junctions and wiring, to be replaced by the extracted figure. At the high capacitor corner the MIM parts grow by 12 %, which takes C_Leff to about 1.53 pF. The switch resistance of the MDAC testbench is not in these figures yet.
+C_cmfb is C2 plus the C1 that is connected at the time (208 fF + 54 fF from the kit's area and fringe figures), because `cmfb` is a virtual ground for the differential signal. C_out is an estimate of the drain junctions and wiring, and the extraction shows it is too low. With the `ac` bench's 1 pF load the unity-gain frequency is 312 MHz on the extracted netlist against 481 MHz on the schematic at tt 27 °C, which points to about 0.7 pF more per output than the schematic has. The settling estimate below still uses 0.10 pF and must be redone with the extracted load. At the high capacitor corner the MIM parts grow by 12 %, which takes C_Leff to about 1.53 pF. The switch resistance of the MDAC testbench is not in these figures yet.
 
 ## Settling estimate
 
@@ -92,6 +92,7 @@ Each CMFB switch is a transmission gate of two fingers of each type at L = 0.15 
 
 ## Known weaknesses
 
-- MN runs 9 % below its mirror ratio because its V_DS is 0.21 V against 0.70 V on MB0. The replica then carries 9 % more current per finger than MP, and the replica error (`cmfb` minus `cmref`) is 6.4 to 10.6 mV over the nine points on the schematic, against the 20 mV budget for systematic error, mismatch and injection together.
+- MN runs 9 % below its mirror ratio because its V_DS is 0.21 V against 0.70 V on MB0. The replica then carries 9 % more current per finger than MP, and the replica error (`cmfb` minus `cmref`) is 6.4 to 10.6 mV over the nine points on the schematic and 6.7 to 10.8 mV on the extracted netlist, against the 20 mV budget for systematic error, mismatch and injection together.
+- The extracted output load is about 0.7 pF per side larger than the hand estimate, so the settling margin above is smaller than it reads.
 - The upper swing limit binds, and ff 125 °C leaves only 0.03 Vpp of margin by the estimate above.
 - The booster output excursion during slewing is not limited yet (design review R9).
