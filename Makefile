@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+export TIMEFORMAT := step time %R s
 PYTHON ?= python3.11
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -10,8 +12,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 all: signoff
 
 $(VENV)/ready: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	@echo "== virtual environment"
+	time { $(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'; }
 	touch $@
 
 netlist: $(VENV)/ready
@@ -32,9 +34,12 @@ test: $(VENV)/ready
 
 # the committed views must equal the ones written from the sizes, so this target writes none
 check: $(VENV)/ready
-	$(PY) -m pytest -q
-	$(MAKE) --no-print-directory layout
-	signoff run signoff/$(BLOCK).toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	@echo "== unit tests"
+	time $(PY) -m pytest -q
+	@echo "== layout"
+	time $(MAKE) --no-print-directory layout
+	@echo "== signoff run"
+	time signoff run signoff/$(BLOCK).toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 first-cut: $(VENV)/ready
 	for point in "tt 27" "ss -40" "ff 125"; do set -- $$point; \
