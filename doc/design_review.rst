@@ -93,8 +93,10 @@ Findings
      - ``mdac`` stays within 30 s, mismatch runs on the 15 s ``mdac_mc``
        bench, stretch rows share the binding runs, and CACE runs at tt
        27 °C and at each figure's predicted worst point only.
-     - Step 1, ``make check`` on two cores with every step time in the CI
-       budget document, not run yet.
+     - ``.ci/run`` on a fresh clone under ``taskset -c 0,1``, with every
+       step time in the CI budget document: 3 min 45 s at step 1. The
+       ``ac`` bench takes 22 to 24 s a run on one core against its 15 s
+       budget, and the later benches are not built yet.
    * - R7
      - ``signoff`` runs a ratio fault on a clean copy that holds no CACE
        results, so ``make check-ratios`` fails there and the fault is reported
