@@ -17,7 +17,7 @@ source layout/telescopic_ota_sizes.tcl
 set floorplan {
     {nfet {MN}}
     {nfet {MNI1 MNI2} {MNC1 MNC2} {MBN1T MBN2T} {MBN1A MBN2A} {MBN1B MBN2B} {MBN1S MBN2S}}
-    {nfet {MBP1LA MBP2LA} {MBP1LB MBP2LB} {MBP1F MBP2F} {MB0} {MB1} {MRP} {MRR} {MRNS} {MRNT}}
+    {nfet {MBP1LA MBP2LA} {MBP1LB MBP2LB} {MBP1F MBP2F} {MB0} {MB1} {MRP} {MRR} {MRNS}}
     {pfet {MB2} {MRN} {MRPS} {MRPT} {MPR} {MPCR} {MBN1F MBN2F}}
     {pfet {MBP1T MBP2T} {MBP1A MBP2A} {MBP1B MBP2B} {MBP1S MBP2S}}
     {pfet {MPC1 MPC2} {MBN1LA MBN2LA} {MBN1LB MBN2LB}}
