@@ -3,10 +3,10 @@ Design review
 
 The residue amplifier of the 1.5-bit stage is a gain-boosted telescopic OTA
 with wide output swing and a symmetric-load switched-capacitor CMFB, built from
-SKY130 1.8 V devices. Before any design work the plan was reviewed for normal
-operation, for limits and mode changes, and for budgets. The thirteen findings
-of that review (Design review of the plan, R1 to R13) are kept here with the
-test or run that covers each.
+SKY130 1.8 V devices. The document Design review of the plan records thirteen
+findings (R1 to R13) on the plan's normal operation, its limits and mode
+changes, and its budgets, each raised before any design work. They are kept
+here with the test or run of this project that covers each.
 
 The project is at step 1 of the order of work. The OTA exists as hand sizes, a
 netlist written by ``polesize netlist``, a Magic layout and the ``ac``

@@ -1,10 +1,9 @@
 """Command line of polesize."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
-
-import os
 
 from . import netlist, sizes, spice, twopass
 

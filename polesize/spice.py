@@ -10,6 +10,10 @@ CORNERS = ("tt", "ss", "ff")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+ERRORS = re.compile(r"(?i)^\s*error\b|.*\bfailed!$|is not a valid .* line, ignored|unable to open|no such command|"
+                    r"^undefined parameter|simulation\(s\) aborted|timestep too small")
+
+
 class SpiceError(Exception):
     """An ngspice run that failed or printed an error."""
 
@@ -50,10 +54,15 @@ def run(text, folder, timeout_s=300):
         raise SpiceError(f"ngspice ran past {timeout_s} s in {folder}") from None
     output = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(output)
-    errors = [line for line in output.split("\n") if re.match(r"(?i)^\s*error\b|.*\bfailed!$", line)]
-    if done.returncode != 0 or errors:
-        raise SpiceError(f"ngspice failed in {folder}: {(errors or [f'exit {done.returncode}'])[0].strip()}")
+    found = errors(output)
+    if done.returncode != 0 or found:
+        raise SpiceError(f"ngspice failed in {folder}: {(found or [f'exit {done.returncode}'])[0].strip()}")
     return output
+
+
+def errors(output):
+    """Lines of an ngspice log that make its figures worthless, warnings that drop a line among them."""
+    return [line.strip() for line in output.split("\n") if ERRORS.search(line)]
 
 
 def values(output):

@@ -10,7 +10,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .spice import NUMBER
+from .spice import NUMBER, errors
 
 PORTLESS = ("r", "c", "l", "v", "i", "e", "g", "b", "d")
 STEPPING_FAILED = re.compile(r"(?m)^Warning: source stepping failed|^Note: Transient op started")
@@ -129,9 +129,9 @@ def _ngspice(text, folder, name):
     done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True, env=environment)
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
-    errors = [line for line in output.split("\n") if re.match(r"(?i)^\s*error\b|.*\bfailed!$", line)]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice failed in {folder / name}.spice: {(errors or [f'exit {done.returncode}'])[0].strip()}")
+    found = errors(output)
+    if done.returncode or found:
+        raise BenchError(f"ngspice failed in {folder / name}.spice: {(found or [f'exit {done.returncode}'])[0]}")
     if STEPPING_FAILED.search(output):
         raise BenchError(f"the operating point of {folder / name}.spice did not converge by gmin or source stepping")
     return output

@@ -91,3 +91,10 @@ def test_command_without_signoff_environment_fails():
     done = subprocess.run([sys.executable, "-m", "polesize", "bench", "benches/ac.spice", "--cell", "telescopic_ota"],
                           cwd=ROOT, capture_output=True, text=True, env=environment)
     assert done.returncode == 1 and "SIGNOFF_HEADER is not set" in done.stderr
+
+
+def test_netlist_line_that_ngspice_drops_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(DIVIDER.replace("C0 out__b_4_5t1 vss 1f", "C0 out__b_4_5t1 vss"))
+    with pytest.raises(twopass.BenchError, match="not a valid capacitor"):
+        twopass.run(CASES / "divider_bench.spice", CASES / "header.spice", garbled, tmp_path / "run", "divider")

@@ -1,0 +1,57 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from polesize import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_values_reads_printed_and_measured_figures():
+    output = "gain_db             =  8.564830e+01\nugf_hz = 3.1e+08 at= 1.0e+09\nReference value :  1.0e+00\nv(outp) = 1.0\n"
+    assert spice.values(output) == {"gain_db": 85.6483, "ugf_hz": 3.1e8}
+
+
+def test_deck_drops_its_own_models_includes_and_temperature():
+    text = "title\n.lib other.lib tt\n.include x.spice\n.temp 80\nr1 a 0 1k\n.end"
+    lines = spice.deck(text, "ss", -40, [ROOT / "netlist/telescopic_ota.spice"]).split("\n")
+    assert lines[0] == "title" and lines[1].endswith("sky130.lib.spice ss") and lines[2] == ".temp -40"
+    assert not any(re.match(r"\.(lib other|include x|temp 80)", line) for line in lines)
+
+
+def test_corner_outside_the_set_fails():
+    with pytest.raises(spice.SpiceError, match="unknown corner 'fs'"):
+        spice.models("fs")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
+        spice.models("tt")
+
+
+def test_kit_under_nokit_root_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError, match="no model library"):
+        spice.models("tt")
+
+
+def test_deck_error_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.run("bad deck\nr1 a 0\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def switch_kohm(tmp_path, current):
+    text = (ROOT / "doc/first_cut/cmfb_switch.spice").read_text().replace("itest 0 b 1u", f"itest 0 b {current}")
+    text = text.replace("/ 1e-6 / 1e3", f"/ {current.replace('u', 'e-6')} / 1e3")
+    return spice.values(spice.run(spice.deck(text, "ss", -40), tmp_path / current))
+
+
+def test_switch_resistance_matches_the_documented_figure_and_a_second_current(tmp_path):
+    at_one = switch_kohm(tmp_path, "1u")
+    at_tenth = switch_kohm(tmp_path, "0.1u")
+    # doc/first_cut.md gives 25.1 kohm at ss -40 C, and a tenth of the test current must read the same resistance
+    assert at_one["worst_kohm"] == pytest.approx(25.1, rel=0.01)
+    assert at_tenth["worst_kohm"] == pytest.approx(at_one["worst_kohm"], rel=0.03)
+    assert at_one["tau_ns"] == pytest.approx(at_one["worst_kohm"] * 0.054, rel=1e-3)

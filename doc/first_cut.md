@@ -57,7 +57,7 @@ The MDAC of the plan has Cs = Cf = 1 pF and CL = 0.5 pF per side. The OTA input 
 - β = Cf/(Cs + Cf + Cin) = 1/2.05 = 0.49
 - C_Leff = CL + Cf·(Cs + Cin)/(Cs + Cf + Cin) + C_cmfb + C_out = 0.5 + 0.51 + 0.26 + 0.10 = 1.37 pF
 
-C_cmfb is C2 plus the C1 that is connected at the time (208 fF + 54 fF from the kit's area and fringe figures), because `cmfb` is a virtual ground for the differential signal. C_out is an estimate of the drain junctions and wiring, and the extraction shows it is too low. With the `ac` bench's 1 pF load the unity-gain frequency is 312 MHz on the extracted netlist against 481 MHz on the schematic at tt 27 °C, which points to about 0.7 pF more per output than the schematic has. The settling estimate below still uses 0.10 pF and must be redone with the extracted load. At the high capacitor corner the MIM parts grow by 12 %, which takes C_Leff to about 1.53 pF. The switch resistance of the MDAC testbench is not in these figures yet.
+C_cmfb is C2 plus the C1 that is connected at the time (208 fF + 54 fF from the kit's area and fringe figures), because `cmfb` is a virtual ground for the differential signal. C_out is an estimate of the drain junctions and wiring, and the extraction shows it is too low. With the `ac` bench's 1 pF load the unity-gain frequency is 312 MHz on the extracted netlist against 481 MHz on the schematic at tt 27 °C, which points to about 0.7 pF more per output than the schematic has. For the schematic the hand figure gm1/(2π·1.26 pF) = 513 MHz, with the 1 pF load and C_cmfb, lies 7 % above the 481 MHz simulated. The settling estimate below still uses 0.10 pF and must be redone with the extracted load. At the high capacitor corner the MIM parts grow by 12 %, which takes C_Leff to about 1.53 pF. The switch resistance of the MDAC testbench is not in these figures yet.
 
 ## Settling estimate
 
