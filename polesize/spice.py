@@ -38,26 +38,32 @@ def deck(text, corner, temp, includes=()):
     return "\n".join(head + body)
 
 
-def run(text, folder, timeout_s=300):
-    """Run a deck in its own folder and return what ngspice printed."""
+def execute(text, folder, name, timeout_s=None):
+    """Run a deck as NAME.spice in the folder, one thread, and return what ngspice printed."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / f"{name}.spice").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True,
                               timeout=timeout_s, env=environment)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran past {timeout_s} s in {folder}") from None
     output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
+    (folder / f"{name}.out").write_text(output)
     found = errors(output)
     if done.returncode != 0 or found:
-        raise SpiceError(f"ngspice failed in {folder}: {(found or [f'exit {done.returncode}'])[0].strip()}")
+        raise SpiceError(f"ngspice failed in {folder / name}.spice: {(found or [f'exit {done.returncode}'])[0]}")
     return output
+
+
+def run(text, folder, timeout_s=300):
+    """Run a deck in its own folder with the kit's compatibility mode, as signoff sets it."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    return execute(text, folder, "deck", timeout_s)
 
 
 def errors(output):

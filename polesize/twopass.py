@@ -5,12 +5,10 @@ pieces start at 0 V, while the netlist without wire resistance converges directl
 therefore given to the full netlist as nodesets, and every figure comes from the full netlist.
 """
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
-from .spice import NUMBER, errors
+from .spice import NUMBER, SpiceError, execute
 
 PORTLESS = ("r", "c", "l", "v", "i", "e", "g", "b", "d")
 STEPPING_FAILED = re.compile(r"(?m)^Warning: source stepping failed|^Note: Transient op started")
@@ -124,14 +122,10 @@ def _instance(deck, cell):
 
 
 def _ngspice(text, folder, name):
-    (folder / f"{name}.spice").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True, env=environment)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(output)
-    found = errors(output)
-    if done.returncode or found:
-        raise BenchError(f"ngspice failed in {folder / name}.spice: {(found or [f'exit {done.returncode}'])[0]}")
+    try:
+        output = execute(text, folder, name)
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
     if STEPPING_FAILED.search(output):
         raise BenchError(f"the operating point of {folder / name}.spice did not converge by gmin or source stepping")
     return output
