@@ -5,19 +5,36 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 BLOCK := telescopic_ota
 SIZES := design/$(BLOCK)/sizes.toml
+SPEC := specs/first_stage.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all signoff check netlist layout test first-cut clean
+.PHONY: all signoff check spec netlist layout test first-cut tables plots rebuilt clean
 
 all: signoff
 
 $(VENV)/ready: pyproject.toml
 	@echo "== virtual environment"
-	time { $(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'; }
+	time { $(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test,plot]'; }
 	touch $@
+
+spec: $(VENV)/ready
+	$(PY) -m polesize spec $(SPEC)
 
 netlist: $(VENV)/ready
 	$(PY) -m polesize netlist $(SIZES) --spice netlist/$(BLOCK).spice --tcl layout/$(BLOCK)_sizes.tcl
+
+# every corner and temperature of the specification, spread over the cores
+tables: $(VENV)/ready
+	$(PY) -m polesize gmid $(SPEC) --sizes $(SIZES)
+
+plots: $(VENV)/ready
+	$(PY) -m polesize plot data/gmid/tt_27.npz --out doc/figures
+
+# views written again from the sources, which signoff compares with the committed ones
+rebuilt: $(VENV)/ready
+	$(PY) -m polesize netlist $(SIZES) --spice build/rebuilt/netlist/$(BLOCK).spice --tcl build/rebuilt/layout/$(BLOCK)_sizes.tcl
+	$(PY) -m polesize gmid $(SPEC) --sizes $(SIZES) --corner tt --temp 27 --out build/rebuilt/gmid
+	$(PY) -m polesize plot data/gmid/tt_27.npz --out build/rebuilt/figures
 
 layout: build/gds/$(BLOCK).gds
 
@@ -26,16 +43,18 @@ build/gds/$(BLOCK).gds: layout/$(BLOCK).tcl layout/$(BLOCK)_sizes.tcl
 	$(MAGIC) layout/$(BLOCK).tcl > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
 	@test -s build/gds/$(BLOCK).gds && test -s build/lef/$(BLOCK).lef || { echo "magic wrote no GDS or LEF"; exit 1; }
 
-signoff: netlist layout
+signoff: spec netlist layout
 	signoff run signoff/$(BLOCK).toml
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q
 
-# the committed views must equal the ones written from the sizes, so this target writes none
+# the committed views must equal the ones written from the sources, so this target writes none of them
 check: $(VENV)/ready
 	@echo "== unit tests"
 	time $(PY) -m pytest -q
+	@echo "== views written again from the sources"
+	time $(MAKE) --no-print-directory rebuilt
 	@echo "== layout"
 	time $(MAKE) --no-print-directory layout
 	@echo "== signoff run"

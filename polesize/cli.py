@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import netlist, sizes, spice, twopass
+from . import gmid, netlist, sizes, spec, spice, sweep, twopass
 
 
 def _netlist(arguments):
@@ -52,6 +52,57 @@ def _bench(arguments):
     return 0
 
 
+def _gmid(arguments):
+    try:
+        stage = spec.read(arguments.spec)
+        design = sizes.read(arguments.sizes)
+    except (spec.SpecError, sizes.SizesError) as error:
+        print(f"polesize gmid: {error}", file=sys.stderr)
+        return 1
+    if design.block != stage.block:
+        print(f"polesize gmid: {arguments.sizes} sizes block {design.block}, {arguments.spec} names {stage.block}",
+              file=sys.stderr)
+        return 1
+
+    points = stage.points()
+    if arguments.corner is not None:
+        points = [point for point in points if point[0] == arguments.corner]
+    if arguments.temp is not None:
+        points = [point for point in points if point[1] == arguments.temp]
+    if not points:
+        asked = [f"corner {arguments.corner}"] if arguments.corner is not None else []
+        asked += [f"{arguments.temp:g} C"] if arguments.temp is not None else []
+        known = ", ".join(f"{corner} {temp:g} C" for corner, temp in stage.points())
+        print(f"polesize gmid: {arguments.spec} has no point at {' and '.join(asked)}; its points are {known}",
+              file=sys.stderr)
+        return 1
+
+    widths = {"nfet": design.unit["nfet_w"], "pfet": design.unit["pfet_w"]}
+    made_by = f"polesize gmid {Path(arguments.spec).as_posix()} --sizes {Path(arguments.sizes).as_posix()}"
+    jobs = arguments.jobs or len(os.sched_getaffinity(0))
+    try:
+        written = sweep.build(points, widths, arguments.out, arguments.work, made_by, jobs)
+    except (OSError, spice.SpiceError, gmid.GmidError) as error:
+        print(f"polesize gmid: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def _plot(arguments):
+    from . import plots
+
+    try:
+        written = plots.write(arguments.table, arguments.out)
+    except (OSError, gmid.GmidError) as error:
+        print(f"polesize plot: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="polesize", description="Sizing of pipeline-stage residue amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -74,6 +125,25 @@ def main(argv=None):
     command.add_argument("deck", type=Path, help="bench deck that instantiates the cell")
     command.add_argument("--cell", required=True, help="cell that the deck instantiates")
     command.set_defaults(run=_bench)
+
+    command = commands.add_parser("spec", help="read and check a stage specification and its limits file")
+    command.add_argument("spec", type=Path, help="stage specification, such as specs/first_stage.toml")
+    command.set_defaults(run=spec.main_spec)
+
+    command = commands.add_parser("gmid", help="sweep the kit's devices into gm/ID tables, one per corner and temperature")
+    command.add_argument("spec", type=Path, help="stage specification that gives the corners and temperatures")
+    command.add_argument("--sizes", type=Path, required=True, help="sizes file that gives the unit finger widths")
+    command.add_argument("--out", type=Path, default=gmid.DATA, help="folder of the tables (default data/gmid)")
+    command.add_argument("--work", type=Path, default=Path("build/gmid/runs"), help="folder of the ngspice runs")
+    command.add_argument("--corner", help="only this corner of the specification")
+    command.add_argument("--temp", type=float, help="only this temperature of the specification (C)")
+    command.add_argument("--jobs", type=int, default=0, help="ngspice processes at once (default: the cores allowed)")
+    command.set_defaults(run=_gmid)
+
+    command = commands.add_parser("plot", help="draw the gm/ID charts of a table as PNG")
+    command.add_argument("table", type=Path, help="table, such as data/gmid/tt_27.npz")
+    command.add_argument("--out", type=Path, default=Path("doc/figures"), help="folder of the charts")
+    command.set_defaults(run=_plot)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -26,13 +26,6 @@ def test_two_processes_write_the_same_bytes(tmp_path):
         assert one.read_bytes() == other.read_bytes()
 
 
-def test_committed_views_match_the_sizes(tmp_path):
-    done, spice, tcl = write_views(SIZES.relative_to(ROOT), tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert spice.read_bytes() == (ROOT / "netlist/telescopic_ota.spice").read_bytes()
-    assert tcl.read_bytes() == (ROOT / "layout/telescopic_ota_sizes.tcl").read_bytes()
-
-
 def test_first_line_names_the_generator(tmp_path):
     _, spice, tcl = write_views(SIZES.relative_to(ROOT), tmp_path)
     for path in (spice, tcl):
