@@ -86,34 +86,72 @@ class Point:
         return 2 / self.gm_id
 
 
-def _weights(axis, value, name, unit, scale="cubic"):
-    """Indices and weights that interpolate AXIS at VALUE, refusing a value outside it.
-
-    "cubic" is four-point Lagrange interpolation, whose stencil moves inward at the ends of the axis, and "log" is
-    linear in the logarithm of the axis.
-    """
+def _inside(axis, value, name, unit):
+    """VALUE, moved onto AXIS where it lies within rounding of an end, or an error naming the axis and its span."""
     low, high = axis[0], axis[-1]
     if not math.isfinite(value) or value < low - EDGE or value > high + EDGE:
         raise GmidError(f"{name} = {value:g} {unit} is outside the table, which spans {low:g} to {high:g} {unit}")
-    value = min(max(value, low), high)
-    upper = min(max(int(np.searchsorted(axis, value, side="right")), 1), len(axis) - 1)
+    return min(max(value, low), high)
+
+
+def _hermite(values, points, value):
+    """VALUES along their first axis, given at POINTS, taken at VALUE.
+
+    The curve is a cubic Hermite one through every point, with the slopes of Fritsch and Carlson: the weighted
+    harmonic mean of the two secants at a point, and zero where they differ in sign. It cannot overshoot between
+    two points, which a Lagrange cubic does across the knee between triode and saturation.
+    """
+    count = len(points)
+    upper = min(max(int(np.searchsorted(points, value, side="right")), 1), count - 1)
     lower = upper - 1
-    if scale == "log":
-        weight = (math.log(value) - math.log(axis[lower])) / (math.log(axis[upper]) - math.log(axis[lower]))
-        return [(lower, 1 - weight), (upper, weight)]
-    if len(axis) < 4:
-        weight = (value - axis[lower]) / (axis[upper] - axis[lower])
-        return [(lower, 1 - weight), (upper, weight)]
-    first = min(max(lower - 1, 0), len(axis) - 4)
+    steps = np.diff(points)
+    secants = np.diff(values, axis=0) / steps.reshape((-1,) + (1,) * (values.ndim - 1))
+
+    def slope(node):
+        if node == 0:
+            return secants[0]
+        if node == count - 1:
+            return secants[-1]
+        left, right = secants[node - 1], secants[node]
+        before, after = steps[node - 1], steps[node]
+        first, second = 2 * after + before, after + 2 * before
+        same = left * right > 0
+        safe_left = np.where(same, left, 1.0)
+        safe_right = np.where(same, right, 1.0)
+        return np.where(same, (first + second) / (first / safe_left + second / safe_right), 0.0)
+
+    width = points[upper] - points[lower]
+    t = (value - points[lower]) / width
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * values[lower] + (t ** 3 - 2 * t ** 2 + t) * width * slope(lower)
+            + (3 * t ** 2 - 2 * t ** 3) * values[upper] + (t ** 3 - t ** 2) * width * slope(upper))
+
+
+def _lagrange(values, points, value):
+    """VALUES along their first axis, given at POINTS, taken at VALUE by a four-point Lagrange cubic.
+
+    The four points are the two either side of VALUE, moved inward at the ends of the axis.
+    """
+    count = len(points)
+    upper = min(max(int(np.searchsorted(points, value, side="right")), 1), count - 1)
+    lower = upper - 1
+    if count < 4:
+        weight = (value - points[lower]) / (points[upper] - points[lower])
+        return (1 - weight) * values[lower] + weight * values[upper]
+    first = min(max(lower - 1, 0), count - 4)
     stencil = range(first, first + 4)
-    found = []
+    total = 0.0
     for index in stencil:
         weight = 1.0
         for other in stencil:
             if other != index:
-                weight *= (value - axis[other]) / (axis[index] - axis[other])
-        found.append((index, weight))
-    return found
+                weight *= (value - points[other]) / (points[index] - points[other])
+        total = total + weight * values[index]
+    return total
+
+
+# the forms that are interpolated; a logarithm keeps a positive figure positive and follows exponential parts
+FORMS = ("ln_id", "gm_id", "ln_gds_id", "ln_gmb_id", "ln_cgg", "cgd", "ln_cdd", "vth")
+GM_ID = FORMS.index("gm_id")
 
 
 class Device:
@@ -125,52 +163,54 @@ class Device:
         self.corner = corner
         self.temp = temp
         self.l_um, self.vsb, self.vds, self.vgs = (np.asarray(axes[name], dtype=float) for name in AXES)
-        current = np.asarray(values["id"], dtype=float)
+        value = {name: np.asarray(values[name], dtype=float) for name in QUANTITIES}
+        current = value["id"]
+        forms = {"ln_id": np.log(current), "gm_id": value["gm"] / current, "ln_gds_id": np.log(value["gds"] / current),
+                 "ln_gmb_id": np.log(value["gmb"] / current), "ln_cgg": np.log(value["cgg"]), "cgd": value["cgd"],
+                 "ln_cdd": np.log(value["cdd"]), "vth": value["vth"]}
+        self.forms = np.stack([forms[name] for name in FORMS], axis=-1)
 
-        # ln ID and the ratios to ID are near linear in V_GS in weak inversion, where ID itself is exponential
-        self.curves = {"ln_id": np.log(current)}
-        for name in ("gm", "gds", "gmb"):
-            self.curves[f"{name}_id"] = np.asarray(values[name], dtype=float) / current
-        for name in ("cgg", "cgd", "cdd", "vth"):
-            self.curves[name] = np.asarray(values[name], dtype=float)
+    def _length(self, l_um):
+        """The index of a table length, which L must be."""
+        l_um = _inside(self.l_um, l_um, "L", "um")
+        nearest = int(np.argmin(np.abs(np.log(self.l_um) - math.log(l_um))))
+        if abs(math.log(l_um / self.l_um[nearest])) > EDGE:
+            raise GmidError(f"L = {l_um:g} um is not a table length; the table has "
+                            f"{', '.join(f'{value:g}' for value in self.l_um)} um")
+        return nearest
 
     def _curves(self, l_um, vds, vsb):
-        """Every curve against V_GS at one length, V_DS and V_SB."""
-        blend = {name: np.zeros(len(self.vgs)) for name in self.curves}
-        # the model changes bin at several table lengths, where a smooth fit across the kink would ring
-        for i, wi in _weights(self.l_um, l_um, "L", "um", "log"):
-            for j, wj in _weights(self.vsb, vsb, "V_SB", "V"):
-                for k, wk in _weights(self.vds, vds, "V_DS", "V"):
-                    weight = wi * wj * wk
-                    if weight == 0:
-                        continue
-                    for name, array in self.curves.items():
-                        blend[name] += weight * array[i, j, k]
-        return blend
+        """Every form against V_GS at one table length, V_DS and V_SB, as an array [V_GS, form]."""
+        index = self._length(l_um)
+        body = _inside(self.vsb, vsb, "V_SB", "V")
+        drain = _inside(self.vds, vds, "V_DS", "V")
+        # the figures bend sharply where V_DS passes V_DSAT, where a Lagrange cubic would overshoot
+        return _hermite(_lagrange(self.forms[index], self.vsb, body), self.vds, drain)
 
     def _point(self, curves, vgs, l_um, vds, vsb):
-        stencil = _weights(self.vgs, vgs, "V_GS", "V")
-        at = {name: sum(weight * curve[index] for index, weight in stencil) for name, curve in curves.items()}
+        vgs = _inside(self.vgs, vgs, "V_GS", "V")
+        at = dict(zip(FORMS, (float(value) for value in _lagrange(curves, self.vgs, vgs))))
         current = math.exp(at["ln_id"]) / self.width_um
         return Point(self.kind, l_um, vgs, vds, vsb, at["gm_id"], current, at["gm_id"] * current,
-                     at["gds_id"] * current, at["gmb_id"] * current, at["cgg"] / self.width_um,
-                     at["cgd"] / self.width_um, at["cdd"] / self.width_um, at["vth"])
+                     math.exp(at["ln_gds_id"]) * current, math.exp(at["ln_gmb_id"]) * current,
+                     math.exp(at["ln_cgg"]) / self.width_um, at["cgd"] / self.width_um,
+                     math.exp(at["ln_cdd"]) / self.width_um, at["vth"])
 
     def at_vgs(self, vgs, l_um, vds, vsb=0.0):
         return self._point(self._curves(l_um, vds, vsb), vgs, l_um, vds, vsb)
 
     def sweep(self, l_um, vds, vsb=0.0):
         """Figures at every V_GS point of the table, as arrays, per um of width where they scale with it."""
-        curves = self._curves(l_um, vds, vsb)
-        current = np.exp(curves["ln_id"]) / self.width_um
-        gm = curves["gm_id"] * current
-        return {"vgs": self.vgs.copy(), "gm_id": curves["gm_id"], "id_per_um": current,
-                "gm_gds": curves["gm_id"] / curves["gds_id"],
-                "ft_hz": gm / (2 * math.pi * curves["cgg"] / self.width_um)}
+        at = dict(zip(FORMS, self._curves(l_um, vds, vsb).T))
+        current = np.exp(at["ln_id"]) / self.width_um
+        gm = at["gm_id"] * current
+        return {"vgs": self.vgs.copy(), "gm_id": at["gm_id"], "id_per_um": current,
+                "gm_gds": at["gm_id"] / np.exp(at["ln_gds_id"]),
+                "ft_hz": gm / (2 * math.pi * np.exp(at["ln_cgg"]) / self.width_um)}
 
     def gm_id_span(self, l_um, vds, vsb=0.0):
         """The least and the greatest gm/ID that at_gm_id can give at one length, V_DS and V_SB."""
-        ratio = self._curves(l_um, vds, vsb)["gm_id"]
+        ratio = self._curves(l_um, vds, vsb)[:, GM_ID]
         return float(ratio.min()), float(ratio.max())
 
     def at_gm_id(self, gm_id, l_um, vds, vsb=0.0):
@@ -180,25 +220,28 @@ class Device:
         three V_GS. The highest is the most strongly inverted of them and is the one that is returned.
         """
         curves = self._curves(l_um, vds, vsb)
-        ratio = curves["gm_id"]
+        ratio = curves[:, GM_ID]
         low, high = float(ratio.min()), float(ratio.max())
         if not math.isfinite(gm_id) or gm_id > high + EDGE or gm_id < low - EDGE:
             raise GmidError(f"gm/ID = {gm_id:g} 1/V is outside the table at L = {l_um:g} um, V_DS = {vds:g} V, "
                             f"V_SB = {vsb:g} V, which spans {low:.4g} to {high:.4g} 1/V")
-        target = min(max(gm_id, low), high)
+        return self._point(curves, self._solve(curves, min(max(gm_id, low), high)), l_um, vds, vsb)
+
+    def _solve(self, curves, target):
+        """The highest V_GS at which the curves give gm/ID = TARGET."""
+        ratio = curves[:, GM_ID]
         index = _highest_crossing(ratio, target)
 
-        # refine on the cubic curve between the two grid points, which it passes through
+        # refine on the interpolated curve between the two grid points, which it passes through
         below, above = self.vgs[index], self.vgs[index + 1]
         rising = ratio[index + 1] > ratio[index]
         for _ in range(50):
             middle = (below + above) / 2
-            value = sum(share * ratio[point] for point, share in _weights(self.vgs, middle, "V_GS", "V"))
-            if (value < target) == rising:
+            if (float(_lagrange(ratio, self.vgs, middle)) < target) == rising:
                 below = middle
             else:
                 above = middle
-        return self._point(curves, (below + above) / 2, l_um, vds, vsb)
+        return (below + above) / 2
 
 
 def _highest_crossing(ratio, target):
@@ -244,8 +287,9 @@ def _check(path, data):
                 raise GmidError(f"{path}: {kind}_{name} has shape {array.shape}, the axes give {shape}")
             if not np.all(np.isfinite(array)):
                 raise GmidError(f"{path}: {kind}_{name} holds NaN or infinite values")
-        if not np.all(data[f"{kind}_id"] > 0):
-            raise GmidError(f"{path}: {kind}_id is not positive everywhere")
+        for name in ("id", "gm", "gds", "gmb", "cgg", "cdd"):
+            if not np.all(data[f"{kind}_{name}"] > 0):
+                raise GmidError(f"{path}: {kind}_{name} is not positive everywhere")
         width = float(data[f"{kind}_width_um"])
         if not math.isfinite(width) or width <= 0:
             raise GmidError(f"{path}: {kind}_width_um is {width}")

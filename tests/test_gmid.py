@@ -93,9 +93,8 @@ def direct(tmp_path_factory):
 def test_lookup_matches_a_direct_operating_point(direct, corner):
     """Lookup by gm/ID against a 1 mV sweep and ac runs of the same device, at every temperature of the set.
 
-    Not covered here: widths other than the unit finger, lengths between the table's points (the kit's model
-    changes bin at 0.18, 0.25, 0.5, 1, 2, 4 and 8 um), mismatch, and the drain capacitance in deep triode,
-    which the table gives up to 5 % low because the overlap part is taken at one bias in saturation.
+    Not covered here: widths other than the unit finger, lengths between the table's points, other biases, and
+    mismatch.
     """
     for kind, temp, point, width, vgs, gm, capacitances in direct[corner]:
         where = f"{kind} {corner} {temp} C"
@@ -140,6 +139,17 @@ def test_point_just_past_an_edge_fails(nfet, arguments, axis):
 def test_point_on_an_edge_passes(nfet, edge):
     bias = {"vgs": 0.8, "l_um": 0.5, "vds": 0.5, "vsb": 0.0} | edge
     assert nfet.at_vgs(**bias).id_per_um > 0
+
+
+@pytest.mark.parametrize("length", [0.1501, 0.2, 0.42, 5.0])
+def test_length_between_table_lengths_fails(nfet, length):
+    with pytest.raises(gmid.GmidError, match=f"L = {length:g} um is not a table length; the table has 0.15, 0.18, "):
+        nfet.at_gm_id(12.0, length, 0.5)
+
+
+def test_every_table_length_is_taken(nfet):
+    for length in nfet.l_um:
+        assert nfet.at_gm_id(12.0, float(length), 0.5).l_um == float(length)
 
 
 def test_gm_id_just_past_either_end_of_the_curve_fails(nfet):
@@ -215,7 +225,7 @@ def test_written_bytes_depend_on_the_arrays_only(tmp_path):
 
 def synthetic():
     """An EKV-shaped device: ID = I0 ln(1 + e^x)^2 with x = (V_GS - 0.5)/(2 n U_T), I0 proportional to 1/L."""
-    axes = {"l_um": np.array([1.0, 4.0]), "vsb": np.array([0.0, 1.0]), "vds": np.array([0.5, 1.0]),
+    axes = {"l_um": np.array([1.0, 2.0, 4.0]), "vsb": np.array([0.0, 1.0]), "vds": np.array([0.5, 1.0]),
             "vgs": np.round(np.arange(0.2, 1.8001, 0.025), 6)}
     slope = 2 * 1.3 * 0.02585
     x = (axes["vgs"] - 0.5) / slope
