@@ -8,13 +8,16 @@ findings (R1 to R13) on the plan's normal operation, its limits and mode
 changes, and its budgets, each raised before any design work. They are kept
 here with the test or run of this project that covers each.
 
-The project is at step 1 of the order of work. The OTA exists as hand sizes, a
-netlist written by ``polesize netlist``, a Magic layout and the ``ac``
-testbench on the extracted netlist. A finding counts as covered only when its
-test exists and has been run. At this step that holds for parts of R1, R3 and
-R5, and for the CI timing of R6. Later steps are named by their number in the
-order of work (2 tables, 3 models, 4 sizing, 5 benches, 6 CACE and the ratio
-table, 7 layout and faults).
+The project has finished step 2 of the order of work. The OTA exists as hand
+sizes, a netlist written by ``polesize netlist``, a Magic layout and the ``ac``
+testbench on the extracted netlist, and the tool reads the stage specification
+and holds gm/ID tables of both device types at the nine corner and temperature
+points. A finding counts as covered only when its test exists and has been
+run. That holds for parts of R1, R3 and R5, and for the CI timing of R6. Later
+steps are named by their number in the revised order of work (3 models,
+4 layout, 5 ``mdac`` and ``loop`` benches, 6 ``swing``, ``noise`` and
+``mdac_mc``, 7 sizing, 8 schematic writers, 9 CACE and the ratio table,
+10 planted faults).
 
 Findings
 --------
@@ -40,7 +43,7 @@ Findings
        1.3 V at tt 27 °C, ss −40 °C and ff 125 °C (``make first-cut``). Two
        fingers of each type measure 25.1 kΩ at worst, at ss −40 °C near 1.0 V,
        which is 7.4 time constants on C1 in a half period. The switch model
-       against a direct sweep (step 4) and the ``loop`` and ``mdac`` benches
+       against a direct sweep (step 7) and the ``loop`` and ``mdac`` benches
        at ss −40 °C (step 5) are not built yet.
    * - R2
      - Sized with equation 3.11 as printed, the tail current comes out at
@@ -62,8 +65,11 @@ Findings
      - The ``replica_error`` row of the project's configuration: ``cmfb``
        minus ``cmref`` in the operating point of the ``ac`` bench, on the
        extracted netlist at the nine PVT points of ``signoff run``, within
-       ±20 mV. The table lookups (step 2) and ``mdac_mc`` with 40 samples
-       (step 5) are not built yet.
+       ±20 mV. The gm/ID tables are swept at the unit finger width of the
+       sizes file, and ``tests/test_gmid.py`` holds a lookup by gm/ID against
+       a 1 mV sweep of the same device at each of the nine corner and
+       temperature points, for both types, within 5 mV of V_GS and 2 % of gm.
+       ``mdac_mc`` with 40 samples (step 6) is not built yet.
    * - R4
      - With the booster bias removed, the cascodes either turn off and the
        step never starts, or turn hard on and the output settles to a wrong
@@ -71,7 +77,7 @@ Findings
      - high
      - The fault cuts the booster bias to a tenth, ``mdac`` also prints
        ``final_error_mv``, and the tool predicts the faulted settling time.
-     - Step 7, the fault at zero and at a tenth in ``mdac`` and in the fault
+     - Step 10, the fault at zero and at a tenth in ``mdac`` and in the fault
        entries of ``signoff run``, not built yet.
    * - R5
      - A booster input pair at a quarter width keeps about half its gm, so the
@@ -84,8 +90,8 @@ Findings
      - ``tests/test_netlist.py`` checks that each of the four boosters has
        a sensing device on its cascode source, a matched differential pair on
        the sensed level and the reference, its tail and a current-mirror load
-       driving the cascode gate. The predicted fault figures (step 4) and
-       the fault entries (step 7) are not built yet.
+       driving the cascode gate. The predicted fault figures (step 7) and
+       the fault entries (step 10) are not built yet.
    * - R6
      - Counted from the limits and the way ``signoff`` schedules runs, CI
        takes about 75 minutes on 2 cores against a limit of 60.
@@ -105,7 +111,7 @@ Findings
      - CACE runs before ``signoff run`` and writes ``build/measured.csv``,
        which the copies carry. ``make check-ratios`` only recomputes the
        predictions.
-     - Steps 6 and 7, the ratio faults after ``make cace`` with no ngspice
+     - Steps 9 and 10, the ratio faults after ``make cace`` with no ngspice
        call in their log, and a clean run without the file, not built yet.
    * - R8
      - A predicted miss makes ``polesize size`` exit non-zero and stops
@@ -115,7 +121,7 @@ Findings
      - Exit 0 when every row is predicted met, 2 for a predicted miss with
        every output written, 1 for a bad input with nothing written. The
        Makefile accepts 0 and 2.
-     - Step 4, an unmeetable and a garbled specification case, not built yet.
+     - Step 7, an unmeetable and a garbled specification case, not built yet.
    * - R9
      - During the 1 V step one input device is off for about 1.6 ns, the
        booster pulls the cascode gate towards ground, and recovery takes 1.1
@@ -124,7 +130,7 @@ Findings
      - The booster output excursion is limited so that the cascodes keep
        conducting, and sizing checks excursion and recovery at ss −40 °C and
        ff 125 °C.
-     - Step 4, the recovery model, and step 5, ``mdac`` printing the booster
+     - Step 7, the recovery model, and step 5, ``mdac`` printing the booster
        outputs with and without the limit, not built yet.
    * - R10
      - Holding both outputs at ``vcm`` ∓ 0.25 V in φ1 resets the common mode
@@ -141,8 +147,11 @@ Findings
      - medium
      - The corner set carries res and cap, MIM capacitance is scaled per
        corner, and the worst corner is picked on the predicted figure.
-     - Step 4, the worst-corner selection test with unequal values, and
-       step 6, the ratio table at ss 125 °C, not built yet.
+     - The stage specification names res and cap for each corner, and its
+       reader refuses a corner whose process, res or cap differs from the
+       locked limits file (``tests/test_spec.py``). Step 7, the MIM scaling and
+       the worst-corner selection test with unequal values, and step 9, the
+       ratio table at ss 125 °C, are not built yet.
    * - R12
      - The ``cmfb`` node has no DC path and starts at 0.90 V, so MP is off and
        the CMFB needs 11 to 26 periods to converge.

@@ -2,7 +2,7 @@
 
 polesize-ota sizes the residue amplifier of a 1.5-bit pipeline ADC stage on SKY130 1.8 V devices, with the power-reduction models of the thesis Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters (chapters 3 and 4). Every block it sizes is drawn in Magic and proven in ngspice, Magic, netgen and `signoff`. The first block is a gain-boosted telescopic OTA with a switched-capacitor CMFB, for a 50 MS/s MDAC stage, signed off at tt, ss and ff from −40 to 125 °C.
 
-At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, and `signoff` judges the layout and the `ac` testbench on the extracted netlist.
+At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, and `signoff` judges the layout and the `ac` testbench on the extracted netlist. The tool also reads the stage specification with its locked limits, and builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`).
 
 ## Set-up
 
@@ -12,22 +12,34 @@ Two commands serve on a fresh machine. Each creates the virtual environment unde
 
 | command | what it does |
 |---|---|
-| `make signoff` | writes the netlist of the default block from `design/telescopic_ota/sizes.toml`, draws its layout and runs `signoff run signoff/telescopic_ota.toml` |
-| `make check` | runs the unit tests, draws the layout from the committed views, runs `signoff run` whole and prints `signoff/pending` |
+| `make signoff` | reads and checks the default stage specification `specs/first_stage.toml`, writes the netlist of its block from `design/telescopic_ota/sizes.toml`, draws the layout and runs `signoff run signoff/telescopic_ota.toml` |
+| `make check` | runs the unit tests, writes the generated views again under `build/rebuilt`, draws the layout from the committed views, runs `signoff run` whole and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the Debian packages that are missing and then runs `make check`.
+
+Other targets serve while designing.
+
+| command | what it does |
+|---|---|
+| `make netlist` | writes the netlist and the layout's device list from the sizes |
+| `make tables` | sweeps the gm/ID tables of every corner and temperature into `data/gmid`, one ngspice process per core |
+| `make plots` | draws the gm/ID charts of tt 27 °C into `doc/figures` |
+| `make spec` | prints the stage and the limit rows of `specs/first_stage.toml` as read, or the field at fault |
 
 ## Files
 
 | path | content |
 |---|---|
+| `specs/first_stage.toml` | stage specification: bits after the stage, sample rate, reference, capacitors, load, supply and the corner set, with the path of the locked limits file |
 | `design/telescopic_ota/sizes.toml` | device sizes, the only hand-edited description of the circuit |
 | `netlist/telescopic_ota.spice` | schematic netlist, written by `polesize netlist` |
 | `layout/telescopic_ota_sizes.tcl` | device list for the layout, written by `polesize netlist` |
 | `layout/telescopic_ota.tcl` | Magic script that draws the block into `build/gds` and `build/lef` |
+| `data/gmid/` | gm/ID tables, one compressed NumPy file per corner and temperature, written by `make tables` |
 | `benches/` | ngspice testbenches that `signoff` runs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | first-cut hand calculation, CI budget, design review |
+| `doc/` | first-cut hand calculation, gm/ID tables, CI budget, design review |
+| `doc/figures/` | gm/ID charts, each with a note that names its source, written by `make plots` |
 | `tests/` | unit tests, their case files and fault patches |
 
-After an edit of the sizes, `make netlist` rewrites both generated views, which are committed. A test fails when they differ from what the sizes give.
+After an edit of the sizes, `make netlist` rewrites both generated views, which are committed. After a change of the unit finger width, the corner set or the kit, `make tables` and `make plots` write the tables and charts again. `signoff`'s rebuilt check fails when a committed view, the tt 27 °C table or a chart differs from the one written again from its source.

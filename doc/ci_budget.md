@@ -29,7 +29,7 @@ HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 The same run without `taskset`, on all eight cores, took 2 min 30 s, of which `signoff run` took 98 s (spec 70 s, faults 27 s, pex 22 s, drc 15 s, lvs 7 s).
 
-Not run yet, so not measured: the gm/ID table check, sizing, CACE and the ratio table, mismatch, and the benches other than `ac`.
+Not run yet, so not measured: sizing, CACE and the ratio table, mismatch, and the benches other than `ac`. The gm/ID tables are timed below.
 
 ## Runs of a bench on one core
 
@@ -49,6 +49,25 @@ python3 -m polesize bench benches/ac.spice --cell telescopic_ota
 | `ac` | ff 125 °C | 21.8 s | 15 s |
 
 The `ac` bench is over its budget by about 60 %. At tt 27 °C the operating point of the netlist with its wires shorted takes 4.1 s, and the bench on the full netlist 14.1 s, of which about 8 s is ngspice reading and expanding the netlist. The extracted netlist holds 35086 resistors. Of these, 27120 form one mesh between the 159 nfet bulk terminals on `vss`, because signoff's extraction replaces each star of inner nodes by the exact mesh between the kept nodes. On this network the factorisation costs about 32 ms per Newton iteration with KLU and 200 ms with the default solver.
+
+## gm/ID tables
+
+A full build sweeps nine corner and temperature points, each one ngspice process on one core. It was timed on commit b0645e6 on the same machine, with nothing else running, by
+
+```
+taskset -c CORES build/venv/bin/python -m polesize gmid specs/first_stage.toml \
+    --sizes design/telescopic_ota/sizes.toml --out /tmp/bench/out --work /tmp/bench/work
+```
+
+| cores | wall time | goal |
+|---|---|---|
+| 1 (`taskset -c 0`) | 171 s | under 5 minutes |
+| 2 (`taskset -c 0,1`) | 104 s | |
+| 8 (`taskset -c 0-7`) | 52 s | |
+
+One point takes about 19 s on one core: about 5 s to read the kit's library, a few seconds for the DC sweeps of twenty devices, and the rest for the 324 ac runs that measure the overlap capacitance. Eight cores give no more than two rounds of points. Every table of the three runs was byte for byte equal to the committed one.
+
+CI sweeps only the tt 27 °C point again (`make rebuilt`), one process on one core.
 
 ## Operating point on the extracted netlist
 
