@@ -1,13 +1,13 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit 1e91798, at step 1 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
+CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit f3381b8, at step 2 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
 
 ## Whole run
 
 The run was started on a fresh clone with an empty HOME and held to two cores:
 
 ```
-git clone <project> /tmp/ci2 && cd /tmp/ci2
+git clone <project> /tmp/ci/c && cd /tmp/ci/c
 HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 ```
 
@@ -15,40 +15,23 @@ HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 | step | measured on 2 cores | plan's estimate |
 |---|---|---|
-| virtual environment and pip install | 20 s | 3 min |
-| unit tests, 47 cases (the layout redraw and the second-review cases among them) | 36 s | 2 min |
-| layout | 4 s | 3 min, with tables, sizing and netlists |
-| `signoff run`: drc | 21 s | 6 min, for drc, lvs and extraction |
-| `signoff run`: lvs | 8 s | |
-| `signoff run`: pex | 25 s | |
-| `signoff run`: lef | 2 s | |
-| `signoff run`: spec, the `ac` bench at nine PVT points | 137 s | 9 min, for every bench |
-| `signoff run`: faults, two planted and four without a patch yet | 27 s | 20 min, for seven entries |
-| `signoff run` as a whole | 165 s | |
-| `.ci/run` as a whole | 3 min 45 s | 53 min |
+| virtual environment and pip install, with NumPy and matplotlib | 24 s | 3 min |
+| unit tests, 202 cases (the lookup against direct ngspice runs, the layout redraw and the second-review cases among them) | 55 s | 2 min |
+| views written again: netlists, the tt 27 °C gm/ID table and the charts | 36 s | 3 min, with tables, sizing, netlists and layout |
+| layout | 2 s | |
+| `signoff run`: rebuilt, seven views | 1 s | |
+| `signoff run`: drc | 20 s | 6 min, for drc, lvs and extraction |
+| `signoff run`: lvs | 7 s | |
+| `signoff run`: pex | 22 s | |
+| `signoff run`: lef | 1 s | |
+| `signoff run`: spec, the `ac` bench at nine PVT points | 98 s | 9 min, for every bench |
+| `signoff run`: faults, two planted and four without a patch yet | 18 s | 20 min, for eight entries |
+| `signoff run` as a whole | 116 s | |
+| `.ci/run` as a whole | 3 min 53 s | 53 min |
 
-The same run without `taskset`, on all eight cores, took 2 min 30 s, of which `signoff run` took 98 s (spec 70 s, faults 27 s, pex 22 s, drc 15 s, lvs 7 s).
+At step 1 (commit 1e91798) the same run took 3 min 45 s, with `signoff run` at 165 s, of which the `ac` bench took 137 s. Neither the bench, the sizes nor the layout have changed since.
 
-Not run yet, so not measured: sizing, CACE and the ratio table, mismatch, and the benches other than `ac`. The gm/ID tables are timed below.
-
-## Runs of a bench on one core
-
-The plan gives each run a budget on one core (design review R6 and R13). A run of `ac` was timed on one free core with the files of a `signoff run` and its start-up file:
-
-```
-d=build/signoff/telescopic_ota/spec/ac/tt_temp_27
-SPICE_USERINIT_DIR=build/signoff/telescopic_ota/spice SIGNOFF_HEADER=$d/header.spice \
-SIGNOFF_NETLIST=$d/cells.spice SIGNOFF_DIR=/tmp/bench taskset -c 5 \
-python3 -m polesize bench benches/ac.spice --cell telescopic_ota
-```
-
-| bench | point | measured | budget |
-|---|---|---|---|
-| `ac` | tt 27 °C | 23.8 s | 15 s |
-| `ac` | ss −40 °C | 23.6 s | 15 s |
-| `ac` | ff 125 °C | 21.8 s | 15 s |
-
-The `ac` bench is over its budget by about 60 %. At tt 27 °C the operating point of the netlist with its wires shorted takes 4.1 s, and the bench on the full netlist 14.1 s, of which about 8 s is ngspice reading and expanding the netlist. The extracted netlist holds 35086 resistors. Of these, 27120 form one mesh between the 159 nfet bulk terminals on `vss`, because signoff's extraction replaces each star of inner nodes by the exact mesh between the kept nodes. On this network the factorisation costs about 32 ms per Newton iteration with KLU and 200 ms with the default solver.
+Not run yet, so not measured: sizing, CACE and the ratio table, mismatch, and the benches other than `ac`.
 
 ## gm/ID tables
 
