@@ -320,20 +320,15 @@ def read_limits(path, kit=None):
         _fail(path, "kit", f"{found!r} is not a known kit ({', '.join(KITS)})")
 
     corners = tuple(_limits_corner(path, index, entry) for index, entry in enumerate(_tables(path, "corner", data["corner"])))
-    names = set()
+    for name in _twice([corner.name for corner in corners])[:1]:
+        _fail(path, f"corner.{name}", "the corner is named twice")
     for corner in corners:
-        if corner.name in names:
-            _fail(path, f"corner.{corner.name}", "the corner is named twice")
-        names.add(corner.name)
         if corner.process not in KITS[found]:
             _fail(path, f"corner.{corner.name}.process", f"{corner.process!r} is not a process of {found} ({', '.join(KITS[found])})")
 
     rows = tuple(_row(path, index, entry) for index, entry in enumerate(_tables(path, "spec", data["spec"])))
-    names = set()
-    for row in rows:
-        if row.name in names:
-            _fail(path, f"spec.{row.name}", "the row is named twice")
-        names.add(row.name)
+    for name in _twice([row.name for row in rows])[:1]:
+        _fail(path, f"spec.{name}", "the row is named twice")
     return Limits(path, kind, found, corners, rows)
 
 
