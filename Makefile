@@ -29,12 +29,14 @@ tables: $(VENV)/ready
 
 plots: $(VENV)/ready
 	$(PY) -m polesize plot data/gmid/tt_27.npz --out doc/figures
+	$(PY) -m polesize model-plots $(SPEC) --out doc/figures
 
 # views written again from the sources, which signoff compares with the committed ones
 rebuilt: $(VENV)/ready
 	$(PY) -m polesize netlist $(SIZES) --spice build/rebuilt/netlist/$(BLOCK).spice --tcl build/rebuilt/layout/$(BLOCK)_sizes.tcl
 	$(PY) -m polesize gmid $(SPEC) --sizes $(SIZES) --corner tt --temp 27 --out build/rebuilt/gmid
 	$(PY) -m polesize plot data/gmid/tt_27.npz --out build/rebuilt/figures
+	$(PY) -m polesize model-plots $(SPEC) --out build/rebuilt/figures
 
 layout: build/gds/$(BLOCK).gds
 

@@ -8,12 +8,14 @@ findings (R1 to R13) on the plan's normal operation, its limits and mode
 changes, and its budgets, each raised before any design work. They are kept
 here with the test or run of this project that covers each.
 
-The project has finished step 2 of the order of work. The OTA exists as hand
+The project has finished step 3 of the order of work. The OTA exists as hand
 sizes, a netlist written by ``polesize netlist``, a Magic layout and the ``ac``
-testbench on the extracted netlist, and the tool reads the stage specification
-and holds gm/ID tables of both device types at the nine corner and temperature
-points. A finding counts as covered only when its test exists and has been
-run. That holds for parts of R1, R3 and R5, and for the CI timing of R6. Later
+testbench on the extracted netlist. The tool reads the stage specification,
+holds gm/ID tables of both device types at the nine corner and temperature
+points, and holds the thesis's models, each derived again in sympy
+(``doc/models.md``). A finding counts as covered only when its test exists and
+has been run. That holds for R2, for parts of R1, R3 and R5, and for the CI
+timing of R6. Later
 steps are named by their number in the revised order of work (3 models,
 4 layout, 5 ``mdac`` and ``loop`` benches, 6 ``swing``, ``noise`` and
 ``mdac_mc``, 7 sizing, 8 schematic writers, 9 CACE and the ratio table,
@@ -52,8 +54,19 @@ Findings
      - high
      - Both models are derived again in sympy from the circuit and carry unit
        checks. The settling model is compared with a behavioural run.
-     - Step 3, the settling model against a tanh-cell testbench and the r_out
-       and A1 unit tests, not built yet.
+     - ``tests/test_model_settling.py``: ``test_time_by_hand`` (5.787 ns at
+       0.55 mA) and ``test_printed_form_by_hand`` (1.833 ns as printed),
+       ``test_printed_sizing_by_hand``, and
+       ``test_model_against_the_tanh_bench``, which runs
+       ``doc/models/settling_tanh.spice`` at 0.55 mA and 156 uA. The testbench
+       measured 5.874 ns and 20.677 ns and the model gave 3.9 % and 3.8 %
+       less, within the 10 % asked. The review's 5.4 ns simulated at 0.55 mA
+       was not reproduced. ``tests/test_model_gain_boost.py``:
+       ``test_r_out_unchanged_when_gm1_doubles``,
+       ``test_booster_gain_for_70_db_is_28`` (27.0) and
+       ``test_equation_4_14_as_printed_asks_7000``.
+       ``tests/test_model_common.py``:
+       ``test_printed_equation_4_14_is_no_resistance``.
    * - R3
      - The level shift of the SC CMFB has no loop gain, so a table-sized
        replica that misses the gate voltage of MP by 57 mV at tt (85 mV worst
@@ -69,7 +82,11 @@ Findings
        sizes file, and ``tests/test_gmid.py`` holds a lookup by gm/ID against
        a 1 mV sweep of the same device at each of the nine corner and
        temperature points, for both types, within 5 mV of V_GS and 2 % of gm.
-       ``mdac_mc`` with 40 samples (step 6) is not built yet.
+       The CMFB model passes the replica's error to the output 1:1 as the
+       common-mode gain grows
+       (``test_settled_error_tends_to_the_replica_error`` in
+       ``tests/test_model_cmfb.py``). ``mdac_mc`` with 40 samples (step 6) is
+       not built yet.
    * - R4
      - With the booster bias removed, the cascodes either turn off and the
        step never starts, or turn hard on and the output settles to a wrong
@@ -226,7 +243,11 @@ bounds it. The ratio per refresh is exactly C2/(C1 + C2) as long as the
 common-mode loop settles within a half period, because ``cmfb`` returns to the
 same voltage after each refresh and the MP gate capacitance drops out.
 
-Outcome: not built yet. The step-5 benches must follow this rule.
+Outcome: the CMFB model of step 3 (``polesize.models.cmfb``) gives the
+count. ``periods_to_settle`` returns 9 periods for 50 mV at C2 = 4·C1, and
+``tests/test_model_cmfb.py`` holds it against a behavioural switched-capacitor
+run at C2 = 4·C1 and C2 = 10·C1. The benches are not built yet, and the step-5
+benches must follow this rule.
 
 * ``mdac_mc`` runs from the preset for the number of periods that the CMFB
   model gives for the worst expected replica error to settle within 1 mV
@@ -281,7 +302,9 @@ pass a slow OTA. D = −1 at Vin = 0 lies at the edge of what the 1.5-bit
 redundancy corrects (a comparator offset of Vref/4) and leaves 96.5 % of the
 step.
 
-Outcome: not built yet. The measured amplify phase of ``mdac`` is D = −1 with
-Vin = 0 after the −0.5 V hold, and the bench definition must say so. The
-settling model of step 3 must start from the same case, with the step left
-after charge sharing in place of the full 1 V.
+Outcome: the settling model of step 3 starts from the same case.
+``polesize.models.settling.step_left`` solves the charge balance and gives
+0.9649 V, and ``tests/test_model_settling.py`` holds it against this table
+within 1 mV and settles that step in the tanh testbench. The ``mdac`` bench is
+not built yet. Its measured amplify phase is D = −1 with Vin = 0 after the
+−0.5 V hold, and the bench definition must say so.

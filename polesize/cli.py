@@ -103,6 +103,21 @@ def _plot(arguments):
     return 0
 
 
+def _model_plots(arguments):
+    from . import model_plots
+    from .models import ModelError
+
+    try:
+        stage = spec.read(arguments.spec)
+        written = model_plots.write(arguments.out, stage)
+    except (OSError, spec.SpecError, ModelError) as error:
+        print(f"polesize model-plots: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="polesize", description="Sizing of pipeline-stage residue amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -144,6 +159,11 @@ def main(argv=None):
     command.add_argument("table", type=Path, help="table, such as data/gmid/tt_27.npz")
     command.add_argument("--out", type=Path, default=Path("doc/figures"), help="folder of the charts")
     command.set_defaults(run=_plot)
+
+    command = commands.add_parser("model-plots", help="draw INL against DC gain and settling time against tail current as PNG")
+    command.add_argument("spec", type=Path, help="stage specification that gives Cs, Cf, the reference and the bits after the stage")
+    command.add_argument("--out", type=Path, default=Path("doc/figures"), help="folder of the charts")
+    command.set_defaults(run=_model_plots)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

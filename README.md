@@ -2,7 +2,7 @@
 
 polesize-ota sizes the residue amplifier of a 1.5-bit pipeline ADC stage on SKY130 1.8 V devices, with the power-reduction models of the thesis Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters (chapters 3 and 4). Every block it sizes is drawn in Magic and proven in ngspice, Magic, netgen and `signoff`. The first block is a gain-boosted telescopic OTA with a switched-capacitor CMFB, for a 50 MS/s MDAC stage, signed off at tt, ss and ff from −40 to 125 °C.
 
-At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, and `signoff` judges the layout and the `ac` testbench on the extracted netlist. The tool also reads the stage specification with its locked limits, and builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`).
+At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, and `signoff` judges the layout and the `ac` testbench on the extracted netlist. The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
 
 ## Set-up
 
@@ -23,7 +23,7 @@ Other targets serve while designing.
 |---|---|
 | `make netlist` | writes the netlist and the layout's device list from the sizes |
 | `make tables` | sweeps the gm/ID tables of every corner and temperature into `data/gmid`, one ngspice process per core |
-| `make plots` | draws the gm/ID charts of tt 27 °C into `doc/figures` |
+| `make plots` | draws the gm/ID charts of tt 27 °C and the model charts (INL against DC gain, settling time against tail current) into `doc/figures` |
 | `make spec` | prints the stage and the limit rows of `specs/first_stage.toml` as read, or the field at fault |
 
 ## Files
@@ -38,8 +38,10 @@ Other targets serve while designing.
 | `data/gmid/` | gm/ID tables, one compressed NumPy file per corner and temperature, written by `make tables` |
 | `benches/` | ngspice testbenches that `signoff` runs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | first-cut hand calculation, gm/ID tables, CI budget, design review |
-| `doc/figures/` | gm/ID charts, each with a note that names its source, written by `make plots` |
+| `polesize/models/` | the thesis's models, each derived in sympy and evaluated in NumPy |
+| `doc/` | first-cut hand calculation, gm/ID tables, models, CI budget, design review |
+| `doc/models/` | behavioural ngspice decks that check the settling and CMFB models |
+| `doc/figures/` | gm/ID and model charts, each with a note that names its source, written by `make plots` |
 | `tests/` | unit tests, their case files and fault patches |
 
 After an edit of the sizes, `make netlist` rewrites both generated views, which are committed. After a change of the unit finger width, the corner set or the kit, `make tables` and `make plots` write the tables and charts again. `signoff`'s rebuilt check fails when a committed view, the tt 27 °C table or a chart differs from the one written again from its source.
