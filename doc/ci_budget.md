@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit f3381b8, at step 2 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
+CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit 1aeba02, at step 3 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
 
 ## Whole run
 
@@ -15,21 +15,21 @@ HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 | step | measured on 2 cores | plan's estimate |
 |---|---|---|
-| virtual environment and pip install, with NumPy and matplotlib | 24 s | 3 min |
-| unit tests, 202 cases (the lookup against direct ngspice runs, the layout redraw and the second-review cases among them) | 55 s | 2 min |
-| views written again: netlists, the tt 27 °C gm/ID table and the charts | 36 s | 3 min, with tables, sizing, netlists and layout |
+| virtual environment and pip install, with NumPy, sympy and matplotlib | 40 s | 3 min |
+| unit tests, 432 cases (the lookup against direct ngspice runs, the layout redraw, the second-review cases and the model checks with their two behavioural testbenches among them) | 59 s | 2 min |
+| views written again: netlists, the tt 27 °C gm/ID table, its charts and the model charts | 26 s | 3 min, with tables, sizing, netlists and layout |
 | layout | 2 s | |
-| `signoff run`: rebuilt, seven views | 1 s | |
-| `signoff run`: drc | 20 s | 6 min, for drc, lvs and extraction |
+| `signoff run`: rebuilt, eleven views | 1 s | |
+| `signoff run`: drc | 16 s | 6 min, for drc, lvs and extraction |
 | `signoff run`: lvs | 7 s | |
-| `signoff run`: pex | 22 s | |
+| `signoff run`: pex | 18 s | |
 | `signoff run`: lef | 1 s | |
-| `signoff run`: spec, the `ac` bench at nine PVT points | 98 s | 9 min, for every bench |
-| `signoff run`: faults, two planted and four without a patch yet | 18 s | 20 min, for eight entries |
-| `signoff run` as a whole | 116 s | |
-| `.ci/run` as a whole | 3 min 53 s | 53 min |
+| `signoff run`: spec, the `ac` bench at nine PVT points | 96 s | 9 min, for every bench |
+| `signoff run`: faults, two planted and four without a patch yet | 21 s | 20 min, for eight entries |
+| `signoff run` as a whole | 118 s | |
+| `.ci/run` as a whole | 4 min 4 s | 53 min |
 
-At step 1 (commit 1e91798) the same run took 3 min 45 s, with `signoff run` at 165 s, of which the `ac` bench took 137 s. Neither the bench, the sizes nor the layout have changed since.
+The models added about 7 s to the unit tests: the sympy derivations run once per test process, and each of the four behavioural ngspice runs (two of the settling testbench, two of the CMFB testbench) takes under 0.5 s. Drawing the two model charts takes about 4 s. At step 2 (commit f3381b8) the whole run took 3 min 53 s, and at step 1 (commit 1e91798) 3 min 45 s. Neither the bench, the sizes nor the layout have changed since step 1.
 
 Not run yet, so not measured: sizing, CACE and the ratio table, mismatch, and the benches other than `ac`.
 
