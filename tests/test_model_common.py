@@ -5,7 +5,7 @@ import pytest
 import sympy as sp
 
 from polesize.models import gain_boost
-from polesize.models.common import DimensionError, ModelError, check_unit, dimension, number, positive
+from polesize.models.common import DimensionError, ModelError, check_unit, dimension, largest_within, number, positive
 
 volts, farads, amperes, seconds = sp.symbols("volts farads amperes seconds", positive=True)
 UNITS = {volts: "V", farads: "F", amperes: "A", seconds: "s"}
@@ -66,3 +66,26 @@ def test_bounds_just_inside_and_just_past():
         number("beta", np.nextafter(1.0, 2.0), low=0.0, high=1.0, high_open=False)
     with pytest.raises(ModelError):
         number("beta", 1.0, low=0.0, high=1.0)
+
+
+def test_largest_within_by_hand():
+    # x² <= 0.25 holds up to exactly 0.5
+    found = largest_within(lambda x: x * x, 0.25, 2.0, "x")
+    assert found == pytest.approx(0.5, rel=1e-12, abs=0)
+    assert found * found <= 0.25 < (found * (1 + 1e-9)) ** 2
+
+
+def test_largest_within_refuses_a_bound_met_everywhere_or_nowhere():
+    with pytest.raises(ModelError, match="met even with x at 2"):
+        largest_within(lambda x: x * x, 5.0, 2.0, "x")
+    with pytest.raises(ModelError, match="not met even with x near zero"):
+        largest_within(lambda x: 1.0 + x, 0.5, 2.0, "x")
+
+
+def test_infinite_only_where_asked():
+    assert number("a0", math.inf, low=0.0, infinite=True) == math.inf
+    for value in (-math.inf, math.nan):
+        with pytest.raises(ModelError, match="a number or \\+inf"):
+            number("a0", value, low=0.0, infinite=True)
+    with pytest.raises(ModelError, match="must be finite"):
+        number("a0", math.inf, low=0.0)

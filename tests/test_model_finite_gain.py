@@ -90,7 +90,7 @@ def test_garbled_capacitors_fail(arguments):
 
 
 def test_bound_that_no_stage_meets_fails():
-    with pytest.raises(ModelError, match="below what the ideal stage reaches"):
+    with pytest.raises(ModelError, match="not met even with the gain error near zero"):
         finite_gain.least_gain(1e-18, 8)
     with pytest.raises(ModelError, match="inl_bound_lsb"):
         finite_gain.least_gain(0.0, 8)

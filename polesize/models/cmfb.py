@@ -122,17 +122,7 @@ def _count(name, value):
 
 
 def _gain(value):
-    if isinstance(value, (bool, str, bytes)) or value is None:
-        raise ModelError(f"cm_gain must be a number, got {value!r}")
-    try:
-        gains = np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        raise ModelError(f"cm_gain must be a number, got {value!r}") from None
-    if gains.size == 0:
-        raise ModelError("cm_gain is empty")
-    if np.any(np.isnan(gains)) or np.any(gains <= 0):
-        raise ModelError(f"cm_gain must be above 0 (inf allowed), got {value!r}")
-    return gains
+    return number("cm_gain", value, low=0.0, infinite=True)
 
 
 def level_shift(v_op, v_on, v_dc):

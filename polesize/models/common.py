@@ -122,8 +122,10 @@ def numeric(symbols, expr):
     return sp.lambdify(symbols, expr, modules="numpy")
 
 
-def number(name, value, *, low=None, high=None, low_open=True, high_open=True):
-    """VALUE as a float array, or ModelError when it is not a finite number within (LOW, HIGH)."""
+def number(name, value, *, low=None, high=None, low_open=True, high_open=True, infinite=False):
+    """VALUE as a float array, or ModelError when it is not a finite number within (LOW, HIGH).
+
+    INFINITE lets +inf through, for an ideal gain."""
     if isinstance(value, (bool, str, bytes)) or value is None:
         raise ModelError(f"{name} must be a number, got {value!r}")
     try:
@@ -132,8 +134,8 @@ def number(name, value, *, low=None, high=None, low_open=True, high_open=True):
         raise ModelError(f"{name} must be a number, got {value!r}") from None
     if array.size == 0:
         raise ModelError(f"{name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise ModelError(f"{name} must be finite, got {value!r}")
+    if not np.all(np.isfinite(array) | (infinite & np.isposinf(array))):
+        raise ModelError(f"{name} must be {'a number or +inf' if infinite else 'finite'}, got {value!r}")
     if low is not None and np.any(array <= low if low_open else array < low):
         raise ModelError(f"{name} must be {'above' if low_open else 'at least'} {low:g}, got {value!r}")
     if high is not None and np.any(array >= high if high_open else array > high):
@@ -143,6 +145,26 @@ def number(name, value, *, low=None, high=None, low_open=True, high_open=True):
 
 def positive(name, value):
     return number(name, value, low=0.0)
+
+
+def largest_within(measure, bound, high, what):
+    """Largest x in (0, HIGH) with MEASURE(x) <= BOUND, for a MEASURE that grows with x.
+
+    WHAT names x in the messages."""
+    low = 0.0
+    if measure(high) <= bound:
+        raise ModelError(f"a bound of {bound:g} is met even with {what} at {high:g}")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if measure(middle) <= bound:
+            low = middle
+        else:
+            high = middle
+        if high - low <= 1e-15:
+            break
+    if low == 0.0:
+        raise ModelError(f"a bound of {bound:g} is not met even with {what} near zero")
+    return low
 
 
 def scalar(array):

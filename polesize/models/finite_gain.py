@@ -16,7 +16,7 @@ from dataclasses import dataclass
 import numpy as np
 import sympy as sp
 
-from .common import ModelError, check_unit, number, numeric, positive, scalar
+from .common import ModelError, check_unit, largest_within, number, numeric, positive, scalar
 
 BITS_MOST = 16
 
@@ -68,18 +68,7 @@ def _capacitors(cs, cf, cp):
 
 def _a0(a0):
     # an infinite gain is the ideal stage
-    array = number("a0", np.where(np.isposinf(a0), 1.0, a0) if _is_number(a0) else a0)
-    if np.any(array <= 0):
-        raise ModelError(f"a0 must be positive, got {a0!r}")
-    return np.where(np.isposinf(np.asarray(a0, dtype=float)), np.inf, array)
-
-
-def _is_number(value):
-    try:
-        np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        return False
-    return not isinstance(value, (bool, str, bytes)) and value is not None
+    return number("a0", a0, low=0.0, infinite=True)
 
 
 def residue_gain(a0, cs=1.0, cf=1.0, cp=0.0):
@@ -168,21 +157,9 @@ def least_gain(inl_bound_lsb, bits_after, cs=1.0, cf=1.0, cp=0.0):
     def inl_at(error):
         return _inl_of(bits, (1 + ratio) * (1 - error), ratio * (1 - error))
 
-    # the INL grows with the gain error, so bisect on the error between none and a half
-    low, high = 0.0, 0.5
-    if inl_at(high) <= bound:
-        raise ModelError(f"an INL bound of {bound:g} LSB is met even with half the residue gain missing")
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        if inl_at(middle) <= bound:
-            low = middle
-        else:
-            high = middle
-        if high - low <= 1e-15:
-            break
-    if low == 0.0:
-        raise ModelError(f"an INL bound of {bound:g} LSB is below what the ideal stage reaches")
-    return (1 - low) / (beta * low)
+    # the INL grows with the gain error
+    error = largest_within(inl_at, bound, 0.5, "the gain error")
+    return (1 - error) / (beta * error)
 
 
 def decibels(ratio):

@@ -24,7 +24,7 @@ import numpy as np
 import sympy as sp
 
 from . import finite_gain
-from .common import ModelError, check_unit, number, numeric, positive, scalar
+from .common import ModelError, check_unit, largest_within, number, numeric, positive, scalar
 
 BOLTZMANN = 1.380649e-23
 MIM_MODEL = "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice"
@@ -194,20 +194,7 @@ def epsilon_limit(inl_bound_lsb, bits_after):
     def worst(epsilon):
         return max(finite_gain.inl_lsb(float("inf"), bits_after, cs=1 + sign * epsilon, cf=1.0) for sign in (1, -1))
 
-    low, high = 0.0, 0.5
-    if worst(high) <= bound:
-        raise ModelError(f"an INL bound of {bound:g} LSB is met even with Cs/Cf off by half")
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        if worst(middle) <= bound:
-            low = middle
-        else:
-            high = middle
-        if high - low <= 1e-12:
-            break
-    if low == 0.0:
-        raise ModelError(f"an INL bound of {bound:g} LSB is below what the ideal stage reaches")
-    return low
+    return largest_within(worst, bound, 0.5, "Cs/Cf off by")
 
 
 def mismatch_bound(inl_bound_lsb, bits_after, sigmas=3.0, cap="typical", pdk_root=None):
