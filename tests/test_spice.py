@@ -42,6 +42,12 @@ def test_deck_error_fails(tmp_path):
         spice.run("bad deck\nr1 a 0\n.control\nop\n.endc\n.end\n", tmp_path)
 
 
+def test_redefined_subcircuit_fails(tmp_path):
+    deck = "two copies\n.subckt cell a\nr1 a 0 1k\n.ends\n.subckt cell a\nr1 a 0 2k\n.ends\nx1 n cell\nv1 n 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="redefinition"):
+        spice.run(deck, tmp_path)
+
+
 def switch_kohm(tmp_path, current):
     text = (ROOT / "doc/first_cut/cmfb_switch.spice").read_text().replace("itest 0 b 1u", f"itest 0 b {current}")
     text = text.replace("/ 1e-6 / 1e3", f"/ {current.replace('u', 'e-6')} / 1e3")
@@ -51,7 +57,7 @@ def switch_kohm(tmp_path, current):
 def test_switch_resistance_matches_the_documented_figure_and_a_second_current(tmp_path):
     at_one = switch_kohm(tmp_path, "1u")
     at_tenth = switch_kohm(tmp_path, "0.1u")
-    # doc/first_cut.md gives 25.1 kohm at ss -40 C, and a tenth of the test current must read the same resistance
-    assert at_one["worst_kohm"] == pytest.approx(25.1, rel=0.01)
+    # doc/first_cut.md gives 14.2 kohm at ss -40 C, and a tenth of the test current must read the same resistance
+    assert at_one["worst_kohm"] == pytest.approx(14.2, rel=0.01)
     assert at_tenth["worst_kohm"] == pytest.approx(at_one["worst_kohm"], rel=0.03)
     assert at_one["tau_ns"] == pytest.approx(at_one["worst_kohm"] * 0.054, rel=1e-3)

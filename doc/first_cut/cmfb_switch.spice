@@ -6,8 +6,8 @@ vgn gn 0 {vdd}
 vgp gp 0 0
 vlevel a 0 1.0
 * one cmfb switch as in sizes.toml, fed 1 uA at the level swept
-xn b gn a 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2
-xp b gp a vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=2
+xn b gn a 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 m=1
+xp b gp a vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 m=1
 itest 0 b 1u
 
 .control

@@ -1,6 +1,6 @@
 telescopic_ota operating points of the first cut
 .include ../../netlist/telescopic_ota.spice
-.param vdd=1.8 vcm=1.0 ibias=10u
+.param vdd=1.8 vcm=1.0 ibias=30u
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -140,6 +140,21 @@ let mb0_vds = abs(@m.xdut.xmb0.msky130_fd_pr__nfet_01v8[vds])
 let mb0_vdsat = abs(@m.xdut.xmb0.msky130_fd_pr__nfet_01v8[vdsat])
 let mb0_cgg = @m.xdut.xmb0.msky130_fd_pr__nfet_01v8[cgg]
 print mb0_id mb0_gm mb0_gds mb0_vgs mb0_vds mb0_vdsat mb0_cgg
+* least V_DS - V_DSAT over every device but the switches and MRPT, which works in triode by design
+let least_margin_mv = 1000
+foreach dev xmn xmni1 xmni2 xmnc1 xmnc2 xmbn1s xmbn1a xmbn1b xmbn1t xmbn2s xmbn2a xmbn2b xmbn2t xmbp1la xmbp1lb xmbp1f xmbp2la xmbp2lb xmbp2f xmb0 xmb1 xmrns xmrp xmrr
+let margin_mv = 1000*(abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+if margin_mv < least_margin_mv
+let least_margin_mv = margin_mv
+end
+end
+foreach dev xmpc1 xmpc2 xmp1 xmp2 xmbn1la xmbn1lb xmbn1f xmbn2la xmbn2lb xmbn2f xmbp1s xmbp1a xmbp1b xmbp1t xmbp2s xmbp2a xmbp2b xmbp2t xmb2 xmrn xmrps xmpr xmpcr
+let margin_mv = 1000*(abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+if margin_mv < least_margin_mv
+let least_margin_mv = margin_mv
+end
+end
+print least_margin_mv
 let tail = v(xdut.tail)
 let xn = v(xdut.xn1)
 let xp = v(xdut.xp1)
