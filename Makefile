@@ -6,9 +6,10 @@ PY := $(VENV)/bin/python
 BLOCK := telescopic_ota
 SIZES := design/$(BLOCK)/sizes.toml
 SPEC := specs/first_stage.toml
+KLAYOUT_PY = $${PYTHON_EXE:?PYTHON_EXE must name a python with the klayout module}
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all signoff check spec netlist layout test first-cut tables plots rebuilt clean
+.PHONY: all signoff check spec netlist layout rings test first-cut tables plots rebuilt step clean
 
 all: signoff
 
@@ -27,16 +28,18 @@ netlist: $(VENV)/ready
 tables: $(VENV)/ready
 	$(PY) -m polesize gmid $(SPEC) --sizes $(SIZES)
 
-plots: $(VENV)/ready
+plots: $(VENV)/ready build/gds/$(BLOCK).gds
 	$(PY) -m polesize plot data/gmid/tt_27.npz --out doc/figures
 	$(PY) -m polesize model-plots $(SPEC) --out doc/figures
+	$(KLAYOUT_PY) layout/floorplan.py build/gds/$(BLOCK).gds --out doc/figures
 
 # views written again from the sources, which signoff compares with the committed ones
-rebuilt: $(VENV)/ready
+rebuilt: $(VENV)/ready build/gds/$(BLOCK).gds
 	$(PY) -m polesize netlist $(SIZES) --spice build/rebuilt/netlist/$(BLOCK).spice --tcl build/rebuilt/layout/$(BLOCK)_sizes.tcl
 	$(PY) -m polesize gmid $(SPEC) --sizes $(SIZES) --corner tt --temp 27 --out build/rebuilt/gmid
 	$(PY) -m polesize plot data/gmid/tt_27.npz --out build/rebuilt/figures
 	$(PY) -m polesize model-plots $(SPEC) --out build/rebuilt/figures
+	$(KLAYOUT_PY) layout/floorplan.py build/gds/$(BLOCK).gds --out build/rebuilt/figures
 
 layout: build/gds/$(BLOCK).gds
 
@@ -44,6 +47,17 @@ build/gds/$(BLOCK).gds: layout/$(BLOCK).tcl layout/$(BLOCK)_sizes.tcl
 	@mkdir -p build/gds build/lef build/layout
 	$(MAGIC) layout/$(BLOCK).tcl > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
 	@test -s build/gds/$(BLOCK).gds && test -s build/lef/$(BLOCK).lef || { echo "magic wrote no GDS or LEF"; exit 1; }
+
+# every device group inside a closed, contacted ring of its own type, read from the GDS by KLayout
+rings: build/gds/$(BLOCK).gds
+	$(KLAYOUT_PY) layout/check_guard_ring.py build/gds/$(BLOCK).gds
+
+# closed-loop step of doc/layout.md on signoff's RC netlist, at one corner and temperature
+CORNER ?= tt
+TEMP ?= 27
+step: $(VENV)/ready build/gds/$(BLOCK).gds
+	signoff extract signoff/$(BLOCK).toml
+	time taskset -c 0 $(PY) -m polesize deck doc/layout/step.spice --include build/extracted/$(BLOCK).spice --corner $(CORNER) --temp $(TEMP)
 
 signoff: spec netlist layout
 	signoff run signoff/$(BLOCK).toml
@@ -59,6 +73,8 @@ check: $(VENV)/ready
 	time $(MAKE) --no-print-directory rebuilt
 	@echo "== layout"
 	time $(MAKE) --no-print-directory layout
+	@echo "== guard rings"
+	time $(MAKE) --no-print-directory rings
 	@echo "== signoff run"
 	time signoff run signoff/$(BLOCK).toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -13,15 +13,23 @@ if {![info exists building]} {
 
 source layout/telescopic_ota_sizes.tcl
 
-# rows from bottom to top, where a group of two devices is interdigitated about its centre
+# rows from bottom to top, each a device group with a ring of its own and, where its devices must
+# match, a shorted dummy at both ends; the outputs join the two cascode rows, and the sensing devices
+# of the boosters sit beside the cascodes whose source they share
 set floorplan {
-    {nfet {MN}}
-    {nfet {MNI1 MNI2} {MNC1 MNC2} {MBN1T MBN2T} {MBN1A MBN2A} {MBN1B MBN2B} {MBN1S MBN2S}}
-    {nfet {MBP1LA MBP2LA} {MBP1LB MBP2LB} {MBP1F MBP2F} {MB0} {MB1} {MRP} {MRR} {MRNS}}
-    {pfet {MB2} {MRN} {MRPS} {MRPT} {MPR} {MPCR} {MBN1F MBN2F}}
-    {pfet {MBP1T MBP2T} {MBP1A MBP2A} {MBP1B MBP2B} {MBP1S MBP2S}}
-    {pfet {MPC1 MPC2} {MBN1LA MBN2LA} {MBN1LB MBN2LB}}
-    {pfet {MP1 MP2}}
+    {nfet bare {MN}}
+    {nfet dummies {MNI1 MNI2}}
+    {nfet dummies {MBN1S} {MNC1 MNC2} {MBN2S}}
+    {pfet dummies {MBP1S} {MPC1 MPC2} {MBP2S}}
+    {pfet dummies {MP1 MP2}}
+    {nfet bare {MBN1T MBN2T} {MBN1A MBN2A} {MBN1B MBN2B} {MBP1LA MBP2LA} {MBP1LB MBP2LB} {MBP1F MBP2F}
+        {MB0} {MB1} {MRP} {MRR} {MRNS}}
+    {pfet bare {MBP1T MBP2T} {MBP1A MBP2A} {MBP1B MBP2B} {MBN1LA MBN2LA} {MBN1LB MBN2LB} {MBN1F MBN2F}
+        {MB2} {MRN} {MRPS} {MRPT} {MPR} {MPCR}}
+    {nfet bare {SAPVN SANVN} {SAPON SANON} {SAPRN SANRN} {SAPFN SANFN}
+        {SBPVN SBNVN} {SBPON SBNON} {SBPRN SBNRN} {SBPFN SBNFN}}
+    {pfet bare {SAPVP SANVP} {SAPOP SANOP} {SAPRP SANRP} {SAPFP SANFP}
+        {SBPVP SBNVP} {SBPOP SBNOP} {SBPRP SBNRP} {SBPFP SBNFP}}
 }
 set cap_order {C1AP C1BP C2P C2N C1BN C1AN}
 
@@ -54,6 +62,9 @@ proc even {value} {
 }
 
 set diff_space   [u 0.28]
+set poly_gap     [u 0.10]
+set pad_half     [u 0.145]
+set pad_rise     [u 0.12]
 set ring_clear   [u 0.40]
 set ring_tap     [u 0.085]
 set ring_edge    [u 0.265]
@@ -104,29 +115,42 @@ proc via2 {x y} {
 
 # device cells
 
-proc mos_cell {model w l} {
+proc mos_cell {model w l nf} {
     global cells
-    set key $model/$w/$l
+    set key $model/$w/$l/$nf
     if {[dict exists $cells $key]} {
         return $key
     }
     set name [magic::gencell_makecell sky130::sky130_fd_pr__${model}_01v8 \
-        w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 100]
+        w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 100]
     load $name
     select top cell
     lassign [box values] x1 y1 x2 y2
     set diff [dict get {nfet ndiff pfet pdiff} $model]
     set contact [dict get {nfet ndiffc pfet pdiffc} $model]
     lassign [box_of $diff $x1 $y1 $x2 $y2] dx1 dy1 dx2 dy2
-    lassign [box_of $contact $x1 $y1 0 $y2] lx1 - lx2 -
-    lassign [box_of $contact 0 $y1 $x2 $y2] rx1 - rx2 -
+    set edge [u 0.30]
+    lassign [box_of $contact $dx1 $y1 [expr {$dx1 + $edge}] $y2] lx1 - lx2 -
+    lassign [box_of $contact [expr {$dx2 - $edge}] $y1 $dx2 $y2] rx1 - rx2 -
     lassign [box_of m1 $x1 $y1 $x2 [expr {$dy1 - 1}]] gx1 gy1 gx2 gy2
+    lassign [box_of poly $x1 $y1 $x2 $y2] px1 py1 px2 -
+    # short gates get their contacts on alternate ends, and a poly bar below joins the upper ones
+    lassign [box_of polycont $x1 [expr {$dy2 + 1}] $x2 $y2] tx1 - tx2 -
+    set alternate [expr {$tx2 - $tx1 > 1}]
+    lassign [box_of m1 $x1 [expr {$dy2 + 1}] $x2 $y2] - ty1 - ty2
     set low [expr {min($y1, $gy2 - 2 * $::via1_half - 2 * $::via_lap)}]
-    dict set cells $key [dict create name $name \
+    set left [expr {($lx1 + $lx2) / 2}]
+    set right [expr {($rx1 + $rx2) / 2}]
+    set columns {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend columns [expr {$left + ($right - $left) * $i / $nf}]
+    }
+    dict set cells $key [dict create name $name nf $nf \
         x1 $x1 x2 $x2 low [expr {$low - $dy1}] high [expr {$y2 - $dy1}] \
-        dx1 $dx1 dx2 $dx2 dy1 $dy1 dy2 $dy2 \
-        left [expr {($lx1 + $lx2) / 2}] right [expr {($rx1 + $rx2) / 2}] \
-        strip [expr {$rx2 + $::via_lap}] gate [expr {($gx1 + $gx2) / 2}] gy1 $gy1 gy2 $gy2]
+        dx1 $dx1 dx2 $dx2 dy1 $dy1 dy2 $dy2 columns $columns \
+        strip [expr {$rx2 + $::via_lap}] gate [expr {$left + ($right - $left) / (2 * $nf)}] \
+        gx1 $gx1 gx2 $gx2 gy1 $gy1 gy2 $gy2 alternate $alternate px1 $px1 px2 $px2 py1 $py1 \
+        ty1 $ty1 ty2 $ty2]
     return $key
 }
 
@@ -149,64 +173,52 @@ proc cap_cell {w l} {
     return $key
 }
 
-# fingers of a group, as {device flip}
+# a group becomes units of shared diffusion, as {device fingers flip}; two devices of equal, even
+# finger count are placed A B A about the centre, so a linear gradient cancels along the row and across it
 
-proc interleave {a na b nb} {
-    set order {}
-    if {$na == $nb && $na % 2 == 0} {
-        set half {}
-        for {set i 0} {$i < $na} {incr i} {
-            lappend half [expr {$i % 2 ? $b : $a}]
-        }
-        set order [concat $half [lreverse $half]]
-    } else {
-        set ia 0
-        set ib 0
-        while {$ia < $na || $ib < $nb} {
-            if {$ib >= $nb || ($ia < $na && (2 * $ia + 1) * $nb <= (2 * $ib + 1) * $na)} {
-                lappend order $a
-                incr ia
-            } else {
-                lappend order $b
-                incr ib
-            }
-        }
-    }
-    set fingers {}
-    set count [llength $order]
-    for {set i 0} {$i < $count} {incr i} {
-        lappend fingers [list [lindex $order $i] [expr {2 * $i >= $count}]]
-    }
-    return $fingers
-}
-
-proc group_fingers {group} {
+proc group_units {group} {
     global device_of
     if {[llength $group] == 2} {
         lassign $group a b
-        return [interleave $a [dict get $device_of $a fingers] $b [dict get $device_of $b fingers]]
-    }
-    set fingers {}
-    foreach name $group {
-        for {set i 0} {$i < [dict get $device_of $name fingers]} {incr i} {
-            lappend fingers [list $name 0]
+        set na [dict get $device_of $a fingers]
+        set nb [dict get $device_of $b fingers]
+        if {$na == $nb && $na % 2 == 0} {
+            return [list [list $a [expr {$na / 2}] 0] [list $b $nb 0] [list $a [expr {$na / 2}] 1]]
         }
+        return [list [list $a $na 0] [list $b $nb 1]]
     }
-    return $fingers
+    set units {}
+    foreach name $group {
+        lappend units [list $name [dict get $device_of $name fingers] 0]
+    }
+    return $units
+}
+
+proc unit_cell {model name fingers} {
+    global device_of
+    return [mos_cell $model [dict get $device_of $name w] [dict get $device_of $name l] $fingers]
 }
 
 proc row_width {model groups} {
-    global device_of
     set width 0
     foreach group $groups {
-        foreach name $group {
-            set key [mos_cell $model [dict get $device_of $name w] [dict get $device_of $name l]]
-            set cell [dict get $::cells $key]
-            incr width [expr {[dict get $device_of $name fingers] * \
-                ([dict get $cell dx2] - [dict get $cell dx1] + $::diff_space)}]
+        foreach unit [group_units $group] {
+            lassign $unit name fingers
+            set cell [dict get $::cells [unit_cell $model $name $fingers]]
+            incr width [expr {[dict get $cell dx2] - [dict get $cell dx1] + $::diff_space}]
         }
     }
     return $width
+}
+
+# the source and drain of each column, from the left, with sources at both ends of an even unit
+
+proc column_nets {pins fingers} {
+    set nets {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend nets [dict get $pins [expr {$i % 2 ? "d" : "s"}]]
+    }
+    return $nets
 }
 
 # device table
@@ -219,10 +231,11 @@ foreach device $devices {
 
 set rows {}
 set models {}
+set ends {}
 set placed {}
 foreach row $floorplan {
     set groups {}
-    foreach group [lrange $row 1 end] {
+    foreach group [lrange $row 2 end] {
         set kept {}
         foreach name $group {
             # names the sizes no longer hold are skipped, and a device of the other kind joins the leftovers
@@ -237,6 +250,7 @@ foreach row $floorplan {
     }
     lappend rows $groups
     lappend models [lindex $row 0]
+    lappend ends [lindex $row 1]
 }
 set caps {}
 foreach name $cap_order {
@@ -245,7 +259,7 @@ foreach name $cap_order {
     }
 }
 
-# devices left out of the floorplan go to the shortest row of their kind
+# devices left out of the floorplan go to the shortest row of their kind, one without dummies if there is one
 foreach device $devices {
     set name [dict get $device name]
     set model [dict get $device model]
@@ -264,7 +278,9 @@ foreach device $devices {
             continue
         }
         set width [row_width $model [lindex $rows $r]]
-        if {$best < 0 || $width < $best_width} {
+        set bare [expr {[lindex $ends $r] eq "bare"}]
+        if {$best < 0 || $bare > $best_bare || ($bare == $best_bare && $width < $best_width)} {
+            set best_bare $bare
             set best $r
             set best_width $width
         }
@@ -278,6 +294,7 @@ for {set r [expr {[llength $rows] - 1}]} {$r >= 0} {incr r -1} {
     if {![llength [lindex $rows $r]]} {
         set rows [lreplace $rows $r $r]
         set models [lreplace $models $r $r]
+        set ends [lreplace $ends $r $r]
     }
 }
 
@@ -287,18 +304,23 @@ set stubs {}
 set plans {}
 for {set r 0} {$r < [llength $rows]} {incr r} {
     set model [lindex $models $r]
-    set fingers {}
+    set units {}
     foreach group [lindex $rows $r] {
-        set fingers [concat $fingers [group_fingers $group]]
+        set units [concat $units [group_units $group]]
     }
-    set first [lindex $fingers 0 0]
-    set last [lindex $fingers end 0]
-    set sites [list [list dummy [mos_cell $model [dict get $device_of $first w] [dict get $device_of $first l]] 0]]
-    foreach finger $fingers {
-        lassign $finger name flip
-        lappend sites [list $name [mos_cell $model [dict get $device_of $name w] [dict get $device_of $name l]] $flip]
+    set first [lindex $units 0 0]
+    set last [lindex $units end 0]
+    set sites {}
+    if {[lindex $ends $r] eq "dummies"} {
+        lappend sites [list dummy [unit_cell $model $first 1] 0]
     }
-    lappend sites [list dummy [mos_cell $model [dict get $device_of $last w] [dict get $device_of $last l]] 1]
+    foreach unit $units {
+        lassign $unit name fingers flip
+        lappend sites [list $name [unit_cell $model $name $fingers] $flip]
+    }
+    if {[lindex $ends $r] eq "dummies"} {
+        lappend sites [list dummy [unit_cell $model $last 1] 1]
+    }
 
     set low 0
     set high 0
@@ -324,8 +346,9 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         set sign [expr {$flip ? -1 : 1}]
         set top [expr {[dict get $cell dy2] - [dict get $cell dy1] - 2 * $via1_half - 2 * $via_lap}]
         set gate [expr {[dict get $cell gy2] - [dict get $cell dy1]}]
-        lappend stubs [list [dict get $pins d] s$r [expr {$x + $sign * [dict get $cell left]}] $r $top up]
-        lappend stubs [list [dict get $pins s] s$r [expr {$x + $sign * [dict get $cell right]}] $r $top up]
+        foreach column [dict get $cell columns] net [column_nets $pins [dict get $cell nf]] {
+            lappend stubs [list $net s$r [expr {$x + $sign * $column}] $r $top up]
+        }
         lappend stubs [list [dict get $pins g] g$r [expr {$x + $sign * [dict get $cell gate]}] $r $gate down]
     }
     set width [even [expr {$right + $ring_clear + $ring_tap}]]
@@ -357,6 +380,25 @@ foreach name $caps {
 }
 set cap_width [expr {$cursor - $cap_space}]
 set cap_low [expr {$via2_y - $via2_half - $via2_lap - $band_gap}]
+
+# rows stand against the trunks on the right, which keeps every track to a trunk short
+set right_edge $cap_width
+foreach plan $plans {
+    set right_edge [expr {max($right_edge, [dict get $plan width] + $ring_edge)}]
+}
+set shifts {}
+foreach plan $plans {
+    lappend shifts [expr {$right_edge - $ring_edge - [dict get $plan width]}]
+}
+set moved {}
+foreach stub $stubs {
+    set row [lindex $stub 3]
+    if {$row ne "cap"} {
+        lset stub 2 [expr {[lindex $stub 2] + [lindex $shifts $row]}]
+    }
+    lappend moved $stub
+}
+set stubs $moved
 
 # a gate band lies below each row, a source and drain band above it, and one more band under the caps
 
@@ -475,11 +517,6 @@ proc track {band net} {
 
 # internal nets share trunk columns where their spans allow, and each port has a column of its own
 
-set right_edge $cap_width
-foreach plan $plans {
-    set right_edge [expr {max($right_edge, [dict get $plan width] + $ring_edge)}]
-}
-
 set trunk_span [dict create]
 foreach stub $stubs {
     lassign $stub net band
@@ -575,8 +612,10 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     set plan [lindex $plans $r]
     set model [dict get $plan model]
     set y0 [lindex $row_y $r]
-    foreach site [dict get $plan sites] x [dict get $plan places] {
+    set shift [lindex $shifts $r]
+    foreach site [dict get $plan sites] place [dict get $plan places] {
         lassign $site name key flip
+        set x [expr {$place + $shift}]
         set cell [dict get $cells $key]
         set origin_y [expr {$y0 - [dict get $cell dy1]}]
         box values 0 0 0 0
@@ -592,18 +631,37 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
             set y1 [expr {$origin_y + [dict get $cell gy1]}]
             if {$flip} {
                 paint_box m1 [expr {$x - [dict get $cell strip]}] $y1 \
-                    [expr {[dict get $plan width] + $ring_tap}] $diff_top
+                    [expr {$shift + [dict get $plan width] + $ring_tap}] $diff_top
             } else {
-                paint_box m1 [expr {-$ring_tap}] $y1 [expr {$x + [dict get $cell strip]}] $diff_top
+                paint_box m1 [expr {$shift - $ring_tap}] $y1 [expr {$x + [dict get $cell strip]}] $diff_top
             }
             continue
         }
-        foreach side {left right} {
-            set cx [expr {$x + $sign * [dict get $cell $side]}]
+        foreach column [dict get $cell columns] {
+            set cx [expr {$x + $sign * $column}]
             set vy [expr {$diff_top - $via_lap - $via1_half}]
             paint_box m1 [expr {$cx - $via1_half}] [expr {$vy - $via1_half - $via_lap}] \
                 [expr {$cx + $via1_half}] $diff_top
             via1 $cx $vy
+        }
+
+        # gate contacts below the diffusion joined on metal1
+        set gx1 [expr {$x + $sign * [dict get $cell gx1]}]
+        set gx2 [expr {$x + $sign * [dict get $cell gx2]}]
+        paint_box m1 [expr {min($gx1, $gx2)}] [expr {$origin_y + [dict get $cell gy1]}] \
+            [expr {max($gx1, $gx2)}] [expr {$origin_y + [dict get $cell gy2]}]
+        if {[dict get $cell alternate]} {
+            set px1 [expr {$x + $sign * [dict get $cell px1]}]
+            set px2 [expr {$x + $sign * [dict get $cell px2]}]
+            paint_box poly [expr {min($px1, $px2)}] [expr {$origin_y + [dict get $cell py1]}] \
+                [expr {max($px1, $px2)}] [expr {$y0 - $poly_gap}]
+            # the upper pads carry nothing, and each grows to the least metal1 area
+            set columns [dict get $cell columns]
+            for {set i 1} {$i < [dict get $cell nf]} {incr i 2} {
+                set tx [expr {$x + $sign * ([lindex $columns $i] + [lindex $columns [expr {$i + 1}]]) / 2}]
+                paint_box m1 [expr {$tx - $pad_half}] [expr {$origin_y + [dict get $cell ty1]}] \
+                    [expr {$tx + $pad_half}] [expr {$origin_y + [dict get $cell ty2] + $pad_rise}]
+            }
         }
         set gx [expr {$x + $sign * [dict get $cell gate]}]
         set pad_top [expr {$origin_y + [dict get $cell gy2]}]
@@ -634,11 +692,11 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     property FIXED_BBOX {}
     load $block
     box values 0 0 0 0
-    getcell $ring child 0 0 parent [expr {[dict get $plan width] / 2}] $ring_y
+    getcell $ring child 0 0 parent [expr {$shift + [dict get $plan width] / 2}] $ring_y
 
     # spur from the ring to its supply trunk
     lassign [trunk [dict get {nfet vss pfet vdd} $model]] tx half
-    paint_box m1 [expr {[dict get $plan width] - $ring_tap}] [expr {$ring_y - $spur_half}] \
+    paint_box m1 [expr {$shift + [dict get $plan width] - $ring_tap}] [expr {$ring_y - $spur_half}] \
         [expr {$tx + $half}] [expr {$ring_y + $spur_half}]
     paint_box via1 [expr {$tx - $half + $via_lap}] [expr {$ring_y - $via1_half}] \
         [expr {$tx + $half - $via_lap}] [expr {$ring_y + $via1_half}]

@@ -22,12 +22,14 @@ def cascode_fingers(extracted, gate, drain):
     return count
 
 
-def test_changed_finger_count_redraws(tmp_path):
+def test_changed_fingers_and_length_redraw(tmp_path):
     copy = tmp_path / "project"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", ".venv", "__pycache__"))
     sizes = copy / "design/telescopic_ota/sizes.toml"
-    text, count = re.subn(r'(name = "MNC1"\n(?:.*\n){2})fingers = 12\n', r"\1fingers = 14\n", sizes.read_text())
+    text, count = re.subn(r'(name = "MNC1"\n(?:.*\n){2})fingers = 4\n', r"\1fingers = 6\n", sizes.read_text())
     assert count == 1
+    text, count = re.subn(r'(name = "MPC[12]"\n.*\n)l = 0.25\n', r"\1l = 0.3\n", text)
+    assert count == 2
     sizes.write_text(text)
 
     steps = [
@@ -42,6 +44,9 @@ def test_changed_finger_count_redraws(tmp_path):
         done = subprocess.run(step, cwd=copy, capture_output=True, text=True, timeout=900)
         assert done.returncode == 0, f"{step[0]}: {done.stdout[-2000:]}{done.stderr[-2000:]}"
 
-    assert "m=14" in (copy / "netlist/telescopic_ota.spice").read_text().split("XMNC1 ")[1].split("\n")[0]
-    assert cascode_fingers(copy / "build/extracted/telescopic_ota.spice", "gn1", "outn") == 14
-    assert cascode_fingers(copy / "build/extracted/telescopic_ota.spice", "gn2", "outp") == 12
+    assert "m=6" in (copy / "netlist/telescopic_ota.spice").read_text().split("XMNC1 ")[1].split("\n")[0]
+    assert cascode_fingers(copy / "build/extracted/telescopic_ota.spice", "gn1", "outn") == 6
+    assert cascode_fingers(copy / "build/extracted/telescopic_ota.spice", "gn2", "outp") == 4
+    lengths = {re.search(r"\bl=([\d.]+)", line)[1] for line in (copy / "build/extracted/telescopic_ota.spice").read_text().split("\n")
+               if line.startswith("X") and line.split()[2].split("__")[0] == "gp1" and "pfet" in line}
+    assert lengths == {"0.3"}
