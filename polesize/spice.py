@@ -10,8 +10,10 @@ CORNERS = ("tt", "ss", "ff")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+# a redefined subcircuit means that an include found a file of the same name in the wrong folder and ngspice kept the
+# first copy, as when a netlist folder holds a file named like one of the kit's own includes
 ERRORS = re.compile(r"(?i)^\s*error\b|.*\bfailed!$|is not a valid .* line, ignored|unable to open|no such command|"
-                    r"^undefined parameter|simulation\(s\) aborted|timestep too small")
+                    r"^undefined parameter|simulation\(s\) aborted|timestep too small|redefinition of \.subckt")
 
 
 class SpiceError(Exception):
