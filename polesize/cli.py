@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import gmid, netlist, sizes, spec, spice, sweep, twopass
+from . import gmid, netlist, parasitics, sizes, spec, spice, sweep
 
 
 def _netlist(arguments):
@@ -33,22 +33,6 @@ def _deck(arguments):
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    return 0
-
-
-def _bench(arguments):
-    try:
-        names = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir")}
-    except KeyError as missing:
-        print(f"polesize bench: {missing.args[0]} is not set; signoff runs this command", file=sys.stderr)
-        return 1
-    try:
-        figures = twopass.run(arguments.deck, names["header"], names["netlist"], Path(names["dir"]) / "twopass", arguments.cell)
-    except (OSError, twopass.BenchError) as error:
-        print(f"polesize bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
     return 0
 
 
@@ -118,6 +102,30 @@ def _model_plots(arguments):
     return 0
 
 
+def _parasitics(arguments):
+    try:
+        extraction = parasitics.read(arguments.extracted)
+        rows = parasitics.table(extraction, arguments.couplings)
+    except parasitics.ParasiticsError as error:
+        print(f"polesize parasitics: {error}", file=sys.stderr)
+        return 1
+    for line in rows:
+        print(line)
+    return 0
+
+
+def _node_groups(arguments):
+    try:
+        extraction = parasitics.read(arguments.extracted)
+        written = parasitics.write_groups(extraction, arguments.out, Path(arguments.extracted).as_posix())
+    except (OSError, parasitics.ParasiticsError) as error:
+        print(f"polesize node-groups: {error}", file=sys.stderr)
+        return 1
+    for path in written.values():
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="polesize", description="Sizing of pipeline-stage residue amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -135,11 +143,6 @@ def main(argv=None):
     command.add_argument("--include", action="append", default=[], help="file to include, such as the block's netlist")
     command.add_argument("--folder", help="run folder (default under build/decks)")
     command.set_defaults(run=_deck)
-
-    command = commands.add_parser("bench", help="run a bench on signoff's extracted netlist, started from its shorted-wire operating point")
-    command.add_argument("deck", type=Path, help="bench deck that instantiates the cell")
-    command.add_argument("--cell", required=True, help="cell that the deck instantiates")
-    command.set_defaults(run=_bench)
 
     command = commands.add_parser("spec", help="read and check a stage specification and its limits file")
     command.add_argument("spec", type=Path, help="stage specification, such as specs/first_stage.toml")
@@ -164,6 +167,17 @@ def main(argv=None):
     command.add_argument("spec", type=Path, help="stage specification that gives Cs, Cf, the reference and the bits after the stage")
     command.add_argument("--out", type=Path, default=Path("doc/figures"), help="folder of the charts")
     command.set_defaults(run=_model_plots)
+
+    command = commands.add_parser("parasitics", help="list the wiring capacitance of every net of an extracted netlist")
+    command.add_argument("extracted", type=Path, help="extracted netlist, such as build/extracted/telescopic_ota.spice")
+    command.add_argument("--couplings", type=int, default=3, help="couplings listed per net (default 3)")
+    command.set_defaults(run=_parasitics)
+
+    command = commands.add_parser("node-groups", help="write the extracted netlist with wires shorted and the "
+                                  "parasitics of one group of nets, one file per group")
+    command.add_argument("extracted", type=Path, help="extracted netlist, such as build/extracted/telescopic_ota.spice")
+    command.add_argument("--out", type=Path, required=True, help="folder of the group netlists")
+    command.set_defaults(run=_node_groups)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

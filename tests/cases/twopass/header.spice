@@ -1,4 +1,0 @@
-* corner header as signoff writes it
-.option seed=1
-.temp 27
-.param vdd=1.8
