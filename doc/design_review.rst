@@ -8,14 +8,15 @@ findings (R1 to R13) on the plan's normal operation, its limits and mode
 changes, and its budgets, each raised before any design work. They are kept
 here with the test or run of this project that covers each.
 
-The project has finished step 3 of the order of work. The OTA exists as hand
-sizes, a netlist written by ``polesize netlist``, a Magic layout and the ``ac``
-testbench on the extracted netlist. The tool reads the stage specification,
-holds gm/ID tables of both device types at the nine corner and temperature
-points, and holds the thesis's models, each derived again in sympy
-(``doc/models.md``). A finding counts as covered only when its test exists and
-has been run. That holds for R2, for parts of R1, R3 and R5, and for the CI
-timing of R6. Later
+The project has finished step 4 of the order of work. The OTA exists as hand
+sizes at a unit finger width of 12 um, a netlist written by ``polesize
+netlist``, a Magic layout with common-centroid pairs and a guard ring per
+device group (``doc/layout.md``), and the ``ac`` testbench on the extracted
+netlist. The tool reads the stage specification, holds gm/ID tables of both
+device types at the nine corner and temperature points, and holds the thesis's
+models, each derived again in sympy (``doc/models.md``). A finding counts as
+covered only when its test exists and has been run. That holds for R2 and R18,
+for parts of R1, R3, R5, R14 and R16, and for the CI timing of R6. Later
 steps are named by their number in the revised order of work (3 models,
 4 layout, 5 ``mdac`` and ``loop`` benches, 6 ``swing``, ``noise`` and
 ``mdac_mc``, 7 sizing, 8 schematic writers, 9 CACE and the ratio table,
@@ -43,8 +44,9 @@ Findings
        CMFB gates are sized at the worst corner.
      - The CMFB gates: ``doc/first_cut/cmfb_switch.spice`` swept from 0.5 to
        1.3 V at tt 27 °C, ss −40 °C and ff 125 °C (``make first-cut``). Two
-       fingers of each type measure 25.1 kΩ at worst, at ss −40 °C near 1.0 V,
-       which is 7.4 time constants on C1 in a half period. The switch model
+       fingers of each type measured 25.1 kΩ at worst, at ss −40 °C near
+       1.0 V, and the one-finger gates of 12 um measure 14.2 kΩ, which is 13
+       time constants on C1 in a half period. The switch model
        against a direct sweep (step 7) and the ``loop`` and ``mdac`` benches
        at ss −40 °C (step 5) are not built yet.
    * - R2
@@ -187,6 +189,80 @@ Findings
        the ``vdd`` current are saved.
      - Step 5, one case at 20 ps and at 50 ps with ``.meas`` and the NumPy
        settling time within 0.1 ns, not built yet.
+
+Second round of findings
+------------------------
+
+The second round was written on the plan as revised after the first cut had
+been extracted. Its findings concern the layout step, the cost of transient
+runs and the order in which sizing reads the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R14
+     - At ten times the schematic's cost a 240 ns ``mdac`` run takes 64 s
+       against 30 s, 40 ``mdac_mc`` runs take 10 minutes on two cores, and
+       the fault table has eight entries, so CI comes to about 72 minutes.
+     - high
+     - The layout is budgeted on the ``mdac`` deck itself: at most 0.3 s per
+       simulated nanosecond on one core at the slowest corner. The cost is
+       measured again after every resize.
+     - Step 4, the closed-loop step ``doc/layout/step.spice`` on the RC
+       netlist at nine points, one core each, recorded in ``doc/layout.md``
+       and ``doc/ci_budget.md``. The slowest point, tt 27 °C, costs 0.31 s
+       per ns as the median of three runs and 0.38 s at worst, against 1.30 s
+       for the first cut, so the budget is missed by a little and stands as
+       ``polesize:misses:step_cost``. The ``mdac`` bench itself (step 5) is
+       not built yet.
+   * - R15
+     - A ``.ic`` on ``cmfb`` alone rails the outputs, because the common-mode
+       gain from ``cmfb`` is about 3500.
+     - high
+     - Both MDAC benches solve their operating point with a servo on
+       ``cmfb`` that applies the CMFB's own relation.
+     - Step 5, not built yet. The step probe of step 4 holds ``cmfb`` with a
+       slow servo in the same way, and its operating point on the RC netlist
+       converges at the nine points.
+   * - R16
+     - Output capacitance explains a fifth of the extraction penalty, so a
+       model with C_out alone predicts a pass for a block that takes twice
+       the limit.
+     - high
+     - The layout's capacitance enters the models by node group.
+     - Step 4, ``doc/layout/node_groups.py`` on the first cut and on this
+       layout at tt 27 °C and ff 125 °C (``doc/layout.md``). On the first cut
+       the cascode sources cost 5.1 and 4.9 ns and the booster nodes 4.9 ns,
+       against 0.9 and 1.2 ns for the outputs. On this layout the cascode
+       sources cost 0.3 ns or less and the booster nodes 1.6 and 2.3 ns. The
+       models against the extracted probe belong to the sizing step (step 7)
+       and are not built yet.
+   * - R17
+     - The predicted node table needs an extraction that CI makes only after
+       sizing.
+     - medium
+     - Wiring coefficients are committed under ``data/layout/``, sizing reads
+       committed files only, and ``polesize compare`` runs after extraction.
+     - Step 7, not built yet. The extraction side exists: ``polesize
+       parasitics`` reads each net's wiring capacitance and junction area
+       from the RC netlist, with ``tests/test_parasitics.py``.
+   * - R18
+     - The unit finger width would be chosen after the tables are swept, and
+       tables at 4 um would be wrong by the narrow-width shift at 11 um.
+     - medium
+     - The layout step chose 12 um for both types from the terminal budget,
+       and the tables were swept again at it.
+     - Step 4, ``make tables`` at 12 um (``doc/gmid_tables.md``) and
+       ``tests/test_gmid.py`` against direct runs at the nine points: 0.35 mV
+       of V_GS and 0.19 % of gm at worst. The replica is one 12 um finger of
+       MP, and the first cut's operating points were run again
+       (``doc/first_cut.md``).
 
 Second review of the plan
 -------------------------

@@ -2,18 +2,18 @@
 
 polesize-ota sizes the residue amplifier of a 1.5-bit pipeline ADC stage on SKY130 1.8 V devices, with the power-reduction models of the thesis Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters (chapters 3 and 4). Every block it sizes is drawn in Magic and proven in ngspice, Magic, netgen and `signoff`. The first block is a gain-boosted telescopic OTA with a switched-capacitor CMFB, for a 50 MS/s MDAC stage, signed off at tt, ss and ff from −40 to 125 °C.
 
-At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, and `signoff` judges the layout and the `ac` testbench on the extracted netlist. The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
+At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, the layout places the matched pairs common-centroid with a guard ring around every device group (`doc/layout.md`), and `signoff` judges the layout and the `ac` testbench on the extracted netlist. The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
 
 ## Set-up
 
-The project needs a machine with Python 3.11, ngspice 45, Magic 8.3, netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command on the PATH. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs a machine with Python 3.11, ngspice 45, Magic 8.3, netgen, KLayout with a Python that imports its `klayout` module named by `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command on the PATH. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Two commands serve on a fresh machine. Each creates the virtual environment under `build/venv` on first use.
 
 | command | what it does |
 |---|---|
 | `make signoff` | reads and checks the default stage specification `specs/first_stage.toml`, writes the netlist of its block from `design/telescopic_ota/sizes.toml`, draws the layout and runs `signoff run signoff/telescopic_ota.toml` |
-| `make check` | runs the unit tests, writes the generated views again under `build/rebuilt`, draws the layout from the committed views, runs `signoff run` whole and prints `signoff/pending` |
+| `make check` | runs the unit tests, writes the generated views again under `build/rebuilt`, draws the layout from the committed views, checks its guard rings, runs `signoff run` whole and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the Debian packages that are missing and then runs `make check`.
 
@@ -23,7 +23,9 @@ Other targets serve while designing.
 |---|---|
 | `make netlist` | writes the netlist and the layout's device list from the sizes |
 | `make tables` | sweeps the gm/ID tables of every corner and temperature into `data/gmid`, one ngspice process per core |
-| `make plots` | draws the gm/ID charts of tt 27 °C and the model charts (INL against DC gain, settling time against tail current) into `doc/figures` |
+| `make plots` | draws the gm/ID charts of tt 27 °C, the model charts (INL against DC gain, settling time against tail current) and the layout picture into `doc/figures` |
+| `make rings` | checks that every device group of the layout lies in a closed, contacted guard ring of its type (KLayout, through `$PYTHON_EXE`) |
+| `make step CORNER=ss TEMP=125` | extracts the layout and runs the closed-loop step probe on `signoff`'s RC netlist on one core |
 | `make spec` | prints the stage and the limit rows of `specs/first_stage.toml` as read, or the field at fault |
 
 ## Files
@@ -35,13 +37,15 @@ Other targets serve while designing.
 | `netlist/telescopic_ota.spice` | schematic netlist, written by `polesize netlist` |
 | `layout/telescopic_ota_sizes.tcl` | device list for the layout, written by `polesize netlist` |
 | `layout/telescopic_ota.tcl` | Magic script that draws the block into `build/gds` and `build/lef` |
+| `layout/check_guard_ring.py`, `layout/floorplan.py` | KLayout scripts: the guard-ring check and the layout picture |
 | `data/gmid/` | gm/ID tables, one compressed NumPy file per corner and temperature, written by `make tables` |
 | `benches/` | ngspice testbenches that `signoff` runs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `polesize/models/` | the thesis's models, each derived in sympy and evaluated in NumPy |
-| `doc/` | first-cut hand calculation, gm/ID tables, models, CI budget, design review |
+| `doc/` | first-cut hand calculation, gm/ID tables, models, layout, CI budget, design review |
+| `doc/layout/` | the closed-loop step probe and the node-group study of the extracted capacitance |
 | `doc/models/` | behavioural ngspice decks that check the settling and CMFB models |
-| `doc/figures/` | gm/ID and model charts, each with a note that names its source, written by `make plots` |
+| `doc/figures/` | gm/ID and model charts and the layout picture, each with a note that names its source, written by `make plots` |
 | `tests/` | unit tests, their case files and fault patches |
 
 After an edit of the sizes, `make netlist` rewrites both generated views, which are committed. After a change of the unit finger width, the corner set or the kit, `make tables` and `make plots` write the tables and charts again. `signoff`'s rebuilt check fails when a committed view, the tt 27 °C table or a chart differs from the one written again from its source.
