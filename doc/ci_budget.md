@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit 1aeba02, at step 3 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
+CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit f1a88b2, at step 4 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
 
 ## Whole run
 
@@ -15,23 +15,27 @@ HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 | step | measured on 2 cores | plan's estimate |
 |---|---|---|
-| virtual environment and pip install, with NumPy, sympy and matplotlib | 40 s | 3 min |
-| unit tests, 432 cases (the lookup against direct ngspice runs, the layout redraw, the second-review cases and the model checks with their two behavioural testbenches among them) | 59 s | 2 min |
-| views written again: netlists, the tt 27 °C gm/ID table, its charts and the model charts | 26 s | 3 min, with tables, sizing, netlists and layout |
-| layout | 2 s | |
-| `signoff run`: rebuilt, eleven views | 1 s | |
-| `signoff run`: drc | 16 s | 6 min, for drc, lvs and extraction |
-| `signoff run`: lvs | 7 s | |
-| `signoff run`: pex | 18 s | |
+| virtual environment and pip install, with NumPy, sympy and matplotlib | 46 s | 3 min |
+| unit tests, 514 cases (the lookup against direct ngspice runs, the layout redraw with its extraction, the guard-ring check on altered copies of the layout, the step probe against NumPy, the second-review cases and the model checks among them) | 99 s | 2 min |
+| views written again: netlists, the tt 27 °C gm/ID table, its charts, the model charts, the layout and its picture | 33 s | 3 min, with tables, sizing, netlists and layout |
+| guard-ring check | 0.5 s | |
+| `signoff run`: rebuilt, thirteen views | 1 s | |
+| `signoff run`: drc | 13 s | 6 min, for drc, lvs and extraction |
+| `signoff run`: lvs | 6 s | |
+| `signoff run`: pex | 21 s | |
 | `signoff run`: lef | 1 s | |
-| `signoff run`: spec, the `ac` bench at nine PVT points | 96 s | 9 min, for every bench |
-| `signoff run`: faults, two planted and four without a patch yet | 21 s | 20 min, for eight entries |
-| `signoff run` as a whole | 118 s | |
-| `.ci/run` as a whole | 4 min 4 s | 53 min |
+| `signoff run`: spec, the `ac` bench at nine PVT points | 63 s | 9 min, for every bench |
+| `signoff run`: faults, two planted and four without a patch yet | 19 s | 20 min, for eight entries |
+| `signoff run` as a whole | 83 s | |
+| `.ci/run` as a whole | 4 min 22 s | 53 min |
 
-The models added about 7 s to the unit tests: the sympy derivations run once per test process, and each of the four behavioural ngspice runs (two of the settling testbench, two of the CMFB testbench) takes under 0.5 s. Drawing the two model charts takes about 4 s. At step 2 (commit f3381b8) the whole run took 3 min 53 s, and at step 1 (commit 1e91798) 3 min 45 s. Neither the bench, the sizes nor the layout have changed since step 1.
+The layout step (step 4) made the `ac` bench cheaper: 63 s for its nine runs against 96 s at step 3, because the RC netlist holds 7 609 wiring resistors and 176 devices instead of 35 086 and 403, and because the bench is now a plain deck whose operating point converges by itself, so each run solves one netlist instead of two. The unit tests grew by 40 s: the layout redraw now extracts its result (about 20 s), and the guard-ring tests draw the layout once and check nine altered copies (about 15 s). At step 3 (commit 1aeba02) the whole run took 4 min 4 s.
 
 Not run yet, so not measured: sizing, CACE and the ratio table, mismatch, and the benches other than `ac`.
+
+## Bench runs on one core
+
+Each run of a bench has a budget on one core. The `ac` bench took 63 s for nine runs on two cores in the CI run above, about 14 s a run, against its budget of 15 s. `mdac` does not exist yet; the layout step budgets it through the closed-loop step probe of `doc/layout.md`, which must cost at most 0.3 s per simulated nanosecond on one core at its slowest point. On this layout it costs 0.31 s per ns at tt 27 °C as the median of three runs (0.38 at worst), against 1.30 s per ns for the first cut and 0.014 s per ns for the schematic. An 80 ns `mdac` run would so take about 25 s plus its operating point against 30 s. The runs are listed in `doc/layout.md`, and the miss stands as `polesize:misses:step_cost`.
 
 ## gm/ID tables
 
@@ -50,12 +54,14 @@ taskset -c CORES build/venv/bin/python -m polesize gmid specs/first_stage.toml \
 
 One point takes about 19 s on one core: about 5 s to read the kit's library, a few seconds for the DC sweeps of twenty devices, and the rest for the 324 ac runs that measure the overlap capacitance. Eight cores give no more than two rounds of points. Every table of the three runs was byte for byte equal to the committed one.
 
+At the 12 um unit width of step 4 the full build took 1 min 52 s on two cores (`taskset -c 2,3 make tables`, with other work on the machine).
+
 CI sweeps only the tt 27 °C point again (`make rebuilt`), one process on one core.
 
 ## Operating point on the extracted netlist
 
-ngspice's own start (Newton, then gmin and source stepping) failed on the extracted netlist at two to five of the nine points, depending on the bench form and options tried, and then landed in states with a gain below 0 dB. The supply meshes are sound: every bulk terminal lies 55 to 128 Ω from its supply pin, and their reduced conductance matrices have a condition number near 1e5. With only the `vss` and `vdd` resistors shorted, the eight points tried all converged, and with every wire resistor shorted, the four points tried converged. The `ac` bench is therefore run by `polesize bench`. It first solves the netlist with its wire resistors shorted, which took true gmin stepping at every point, and then starts the full netlist from those node voltages as nodesets. In the CI run above the full netlist converged by direct Newton at all nine points, and every figure comes from it. A run in which source stepping fails, or ngspice falls back to its transient start, fails.
+At step 3 ngspice's own start failed on the first cut's extracted netlist at two to five of the nine points, and the `ac` bench was a command that first solved the netlist with its wire resistors shorted. On this layout the shorted netlist failed too, at seven of nine points, while the same bench with 1 GΩ resistors in place of its 1 GH inductors converged at all nine points by dynamic gmin stepping. The `ac` bench is therefore a plain deck again. A run whose operating point falls back to ngspice's transient start lands in a state without gain, where the measure of the unity-gain frequency fails and voids the run.
 
 ## Risks for the next steps
 
-The transient benches (`mdac`, `mdac_mc`) will meet the same network. At 32 ms per iteration, a 240 ns run at 50 ps steps with three iterations a step would take about 8 minutes against its 30 s budget. This is an estimate from the operating-point timing, not a measurement. The extracted network must be made smaller before step 5, for example by fewer bulk terminals on the substrate, or the budget will not hold.
+The step probe's cost varied by up to half between runs of the same deck on this machine, so an `mdac` run at 25 s leaves little room within 30 s, and four fault entries rerun it at nine points. Its deck must keep the 50 ps maximum step and the short save list of the plan.
