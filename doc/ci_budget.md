@@ -29,7 +29,7 @@ HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 | `signoff run` as a whole | 83 s | |
 | `.ci/run` as a whole | 4 min 22 s | 53 min |
 
-The layout step (step 4) made the `ac` bench cheaper: 63 s for its nine runs against 96 s at step 3, because the RC netlist holds 7 609 wiring resistors and 176 devices instead of 35 086 and 403, and because the bench is now a plain deck whose operating point converges by itself, so each run solves one netlist instead of two. The unit tests grew by 40 s: the layout redraw now extracts its result (about 20 s), and the guard-ring tests draw the layout once and check nine altered copies (about 15 s). At step 3 (commit 1aeba02) the whole run took 4 min 4 s.
+The layout step (step 4) made the `ac` bench cheaper: 63 s for its nine runs against 96 s at step 3, because the RC netlist holds 7 609 wiring resistors and 176 devices instead of 35 086 and 403, and because the bench is now a plain deck whose operating point converges by itself, so each run solves one netlist instead of two. The unit tests grew by 40 s: the layout redraw now extracts its result (about 20 s), and the guard-ring tests draw the layout once and check nine altered copies (about 15 s). A second clean run at commit 04cb945, which changed only the two layout fault patches and this file, took 3 min 42 s (unit tests 82 s, `signoff run` 69 s, `ac` 51 s). At step 3 (commit 1aeba02) the whole run took 4 min 4 s.
 
 Not run yet, so not measured: sizing, CACE and the ratio table, mismatch, and the benches other than `ac`.
 
