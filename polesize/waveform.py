@@ -1,10 +1,13 @@
 """Settling time and overshoot of a sampled transient waveform."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
 from . import raw
+from .spice import NUMBER
 
 
 class WaveformError(ValueError):
@@ -35,8 +38,7 @@ def _scalar(name, value):
     return number
 
 
-def _after(time, signal, start, final):
-    """The waveform from START on, led by its value at START, and the final value."""
+def _samples(time, signal):
     time = _array("time", time)
     signal = _array("signal", signal)
     if len(time) != len(signal):
@@ -46,6 +48,12 @@ def _after(time, signal, start, final):
     if np.any(np.diff(time) <= 0):
         index = int(np.argmax(np.diff(time) <= 0))
         raise WaveformError(f"time is not strictly increasing at sample {index + 1} ({time[index + 1]:g} s)")
+    return time, signal
+
+
+def _after(time, signal, start, final):
+    """The waveform from START on, led by its value at START, and the final value."""
+    time, signal = _samples(time, signal)
     start = _scalar("start", start)
     if not time[0] <= start <= time[-1]:
         raise WaveformError(f"start {start:g} s lies outside the time span {time[0]:g} s to {time[-1]:g} s")
@@ -92,13 +100,61 @@ def overshoot(time, signal, start, final=None, sense=+1):
     return float(max(0.0, np.max(sense * (signal - final))))
 
 
-def differential(path, plus="outp", minus="outn"):
-    """Time (s) and v(PLUS) - v(MINUS) (V) of the transient plot in an ngspice binary raw file."""
+def last_rise(time, signal, level):
+    """Time (s) of the last crossing of LEVEL from below, interpolated linearly between samples.
+
+    A sample exactly at LEVEL counts as above it, so a signal that touches LEVEL and turns back still rises."""
+    time, signal = _samples(time, signal)
+    level = _scalar("level", level)
+
+    below = signal < level
+    rises = np.flatnonzero(below[:-1] & ~below[1:])
+    if len(rises) == 0:
+        raise WaveformError(f"signal never rises through {level:g}")
+    last = rises[-1]
+    fraction = (level - signal[last]) / (signal[last + 1] - signal[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def logged_value(path, name):
+    """The number on the 'NAME = number' lines of a log, which must all give the same value.
+
+    Text after the number is ignored, as in ngspice's 'x = 1e-3 at= 2e-9'."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no such log") from None
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot be read ({error})") from None
+
+    found = []
+    for rest in re.findall(rf"(?im)^[ \t]*{re.escape(name)}[ \t]*=(.*)$", text):
+        words = rest.split()
+        if not words or not re.fullmatch(NUMBER, words[0]) or not math.isfinite(float(words[0])):
+            raise WaveformError(f"{path}: '{name} ={rest.rstrip()}' does not give a finite number")
+        found.append(float(words[0]))
+    if not found:
+        raise WaveformError(f"{path}: no '{name} = number' line")
+    if len(set(found)) > 1:
+        values = ", ".join(f"{value:.10g}" for value in found)
+        raise WaveformError(f"{path}: {name} is printed with different values ({values})")
+    return found[0]
+
+
+def transient(path, *names):
+    """Time (s) and the named vectors of the transient plot in an ngspice binary raw file."""
     for plot in raw.read(path):
         if "time" not in plot.data:
             continue
         try:
-            return plot.data["time"].real.copy(), plot[f"v({plus})"] - plot[f"v({minus})"]
+            return plot.data["time"].real.copy(), *(plot[name].copy() for name in names)
         except KeyError as error:
             raise WaveformError(f"{path}: {error.args[0]}") from None
     raise WaveformError(f"{path}: no transient plot")
+
+
+def differential(path, plus="outp", minus="outn"):
+    """Time (s) and v(PLUS) - v(MINUS) (V) of the transient plot in an ngspice binary raw file."""
+    time, positive, negative = transient(path, f"v({plus})", f"v({minus})")
+    return time, positive - negative

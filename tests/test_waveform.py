@@ -188,3 +188,22 @@ def test_settling_and_overshoot_agree_with_ngspice(tmp_path):
     peak = waveform.overshoot(time, vdiff, 1 * NS)
     assert settled / NS == pytest.approx(measured["settle_ns"], abs=0.1)
     assert peak / MV == pytest.approx(measured["overshoot_mv"], abs=1.0)
+
+
+# clock edges and logged figures
+
+def test_last_rise_interpolates_between_samples():
+    # from 0.3 V at 2 ns to 1.8 V at 3 ns, 0.9 V is crossed 0.6/1.5 of the way, at 2.4 ns
+    assert waveform.last_rise(ns(0, 1, 2, 3), [0, 1.8, 0.3, 1.8], 0.9) == pytest.approx(2.4 * NS)
+
+
+def test_last_rise_counts_a_sample_at_the_level_as_above():
+    assert waveform.last_rise(ns(0, 1, 2, 3), [0, 0.9, 0.5, 0.5], 0.9) == pytest.approx(1 * NS)
+    with pytest.raises(WaveformError, match="never rises through 0.9"):
+        waveform.last_rise(ns(0, 1, 2), [0.9, 1.8, 0], 0.9)
+
+
+def test_logged_value_accepts_repeats_and_trailing_text(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("let settle_ns = 3\nsettle_ns = 1.5e+01 at= 2e-9\n  SETTLE_NS =  15\nsettle_ns_max = 4\n")
+    assert waveform.logged_value(log, "settle_ns") == 15.0
