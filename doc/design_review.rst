@@ -8,15 +8,17 @@ findings (R1 to R13) on the plan's normal operation, its limits and mode
 changes, and its budgets, each raised before any design work. They are kept
 here with the test or run of this project that covers each.
 
-The project has finished step 4 of the order of work. The OTA exists as hand
-sizes at a unit finger width of 12 um, a netlist written by ``polesize
-netlist``, a Magic layout with common-centroid pairs and a guard ring per
-device group (``doc/layout.md``), and the ``ac`` testbench on the extracted
-netlist. The tool reads the stage specification, holds gm/ID tables of both
+The project has finished step 5 of the order of work. The OTA exists as the
+first-cut sizes of ``doc/first_cut.md`` at a unit finger width of 12 um, a
+netlist written by ``polesize netlist``, a Magic layout with common-centroid
+pairs and a guard ring per device group (``doc/layout.md``), and the ``ac``,
+``mdac`` and ``loop`` testbenches on the extracted netlist
+(``doc/benches.md``). The tool reads the stage specification, holds gm/ID tables of both
 device types at the nine corner and temperature points, and holds the thesis's
 models, each derived again in sympy (``doc/models.md``). A finding counts as
-covered only when its test exists and has been run. That holds for R2 and R18,
-for parts of R1, R3, R5, R14 and R16, and for the CI timing of R6. Later
+covered only when its test exists and has been run. That holds for R2, R10,
+R13, R15 and R18, for parts of R1, R3, R5, R9, R14 and R16, and for the CI
+timing of R6. Later
 steps are named by their number in the revised order of work (3 models,
 4 layout, 5 ``mdac`` and ``loop`` benches, 6 ``swing``, ``noise`` and
 ``mdac_mc``, 7 sizing, 8 schematic writers, 9 CACE and the ratio table,
@@ -46,9 +48,12 @@ Findings
        1.3 V at tt 27 °C, ss −40 °C and ff 125 °C (``make first-cut``). Two
        fingers of each type measured 25.1 kΩ at worst, at ss −40 °C near
        1.0 V, and the one-finger gates of 12 um measure 14.2 kΩ, which is 13
-       time constants on C1 in a half period. The switch model
-       against a direct sweep (step 7) and the ``loop`` and ``mdac`` benches
-       at ss −40 °C (step 5) are not built yet.
+       time constants on C1 in a half period. The ``mdac`` and ``loop``
+       benches use clock-boosted kit switches whose gate stands 1.66 to
+       1.68 V above the level they pass, and ``signoff run`` runs both at ss
+       −40 °C among the nine points (``doc/benches.md``). At tt 27 °C a
+       20 ps time step moves ``settle_ns`` by 0.02 ns. The switch model
+       against a direct sweep (step 7) is not built yet.
    * - R2
      - Sized with equation 3.11 as printed, the tail current comes out at
        156 uA and settles in 20.4 ns, and equation 4.14 as printed asks a
@@ -96,8 +101,12 @@ Findings
      - high
      - The fault cuts the booster bias to a tenth, ``mdac`` also prints
        ``final_error_mv``, and the tool predicts the faulted settling time.
-     - Step 10, the fault at zero and at a tenth in ``mdac`` and in the fault
-       entries of ``signoff run``, not built yet.
+     - ``mdac`` prints ``final_error_mv``, and the project's row
+       ``final_error`` holds it within ±1.95 mV at the nine points (0.66 to
+       0.79 mV on the first cut). The fault patches at zero and at a tenth
+       (step 7) and the prediction of the faulted settling time are not built
+       yet, so the two fault entries on ``settling`` and ``final_error``
+       stay pending.
    * - R5
      - A booster input pair at a quarter width keeps about half its gm, so the
        DC gain falls by only 3.7 to 6.4 dB and the fault flips its row only in
@@ -149,16 +158,24 @@ Findings
      - The booster output excursion is limited so that the cascodes keep
        conducting, and sizing checks excursion and recovery at ss −40 °C and
        ff 125 °C.
-     - Step 7, the recovery model, and step 5, ``mdac`` printing the booster
-       outputs with and without the limit, not built yet.
+     - ``mdac`` saves ``gn1``, ``gn2``, ``gp1`` and ``gp2`` and prints
+       ``booster_dip_mv`` and ``booster_recovery_ns``. On the first cut the
+       NMOS booster output falls by 593 to 830 mV and the four outputs are
+       back within 5 mV 8.8 to 11.3 ns after the edge, at the nine points.
+       The run with the limit (the keep-alive current) and the recovery model
+       belong to step 7 and are not built yet.
    * - R10
      - Holding both outputs at ``vcm`` ∓ 0.25 V in φ1 resets the common mode
        every period, and the bench reads 23.6 mV for a true 15 mV error.
      - medium
      - The previous residue is held by one floating source between the
        outputs, which leaves the common mode to the CMFB.
-     - Step 5, ``mdac`` with a 15 mV source in series with the replica, held
-       and free, not built yet.
+     - ``doc/benches/mdac_studies.py hold``: ``mdac`` on the schematic at
+       tt 27 °C with 15 mV in series with the replica's gate, held and free.
+       Settled (12 periods in front) the error grows by 20.3 mV with the
+       floating hold and by 24.1 mV with both outputs held, so the two do
+       not read the same, and the floating hold is kept. The CMFB passes
+       the replica error by about 1.35 rather than 1 (``doc/benches.md``).
    * - R11
      - At the high capacitor corner a 1 pF MIM unit is 1.124 pF and settling
        slows from 5.77 to 6.35 ns, and picking the worst corner on gm/ID
@@ -178,8 +195,8 @@ Findings
      - ``mdac`` and ``mdac_mc`` preset ``xdut.cmfb`` by ``.ic`` without
        ``uic``, take their period count from the CMFB model and print
        ``cm_drift_mv``.
-     - Step 5, ``mdac`` at tt −40 °C with and without the ``.ic``, agreeing
-       within 1 mV, not built yet.
+     - Superseded by R15: the ``.ic`` is not used, and the run it asked for
+       was not made.
    * - R13
      - An extracted ``mdac`` deck of 240 ns takes 88 s at a 20 ps step and
        40 s at 50 ps, and a full save writes about 220 MB per run.
@@ -187,8 +204,14 @@ Findings
      - Two periods precede the measured step, the last amplify phase is held
        40 ns, the maximum step is 50 ps, and only the outputs, ``cmfb`` and
        the ``vdd`` current are saved.
-     - Step 5, one case at 20 ps and at 50 ps with ``.meas`` and the NumPy
-       settling time within 0.1 ns, not built yet.
+     - ``doc/benches/mdac_studies.py step`` on the RC netlist at tt 27 °C:
+       ``settle_ns`` is 10.7317 ns at a 50 ps maximum step and 10.7137 ns at
+       20 ps, 0.018 ns apart, and the NumPy figure lies within 0.00001 ns
+       of ``.meas`` in both. ``benches/mdac_post.py`` computes
+       ``settle_numpy_ns`` on every run, and the project's row
+       ``settling_numpy`` holds it within 0.1 ns of ``settle_ns`` at the nine
+       points. The bench saves the outputs, ``phi2``, the four booster
+       outputs and the ``vdd`` current.
 
 Second round of findings
 ------------------------
@@ -219,17 +242,26 @@ runs and the order in which sizing reads the layout.
        and ``doc/ci_budget.md``. The slowest point, tt 27 °C, costs 0.31 s
        per ns as the median of three runs and 0.38 s at worst, against 1.30 s
        for the first cut, so the budget is missed by a little and stands as
-       ``polesize:misses:step_cost``. The ``mdac`` bench itself (step 5) is
-       not built yet.
+       ``polesize:misses:step_cost``. The ``mdac`` bench of step 5 (70 ns
+       simulated) took 26.5 s at ss 125 °C, 27.5 s at tt −40 °C and 23.6 s
+       at tt 27 °C on one core, within its 30 s budget (``doc/ci_budget.md``).
    * - R15
      - A ``.ic`` on ``cmfb`` alone rails the outputs, because the common-mode
        gain from ``cmfb`` is about 3500.
      - high
      - Both MDAC benches solve their operating point with a servo on
        ``cmfb`` that applies the CMFB's own relation.
-     - Step 5, not built yet. The step probe of step 4 holds ``cmfb`` with a
-       slow servo in the same way, and its operating point on the RC netlist
-       converges at the nine points.
+     - ``mdac`` sets ``cmfb`` = ``cmref`` + output common mode − ``vcm`` for
+       its operating point through a path that opens at 10 ps, not through
+       the planned 1 GH inductor, which made KLU take 26 Newton iterations per
+       time point on the RC netlist. Its operating point converges at the
+       nine points. The test of R15 fails: at tt 27 °C two more periods
+       in front move ``cm_error_mv`` from 24.66 to 29.66 mV, and twelve to
+       32.30 mV, because the CMFB's own switch injection is not in the DC
+       relation and settles by about 0.6 per period. ``cm_drift_mv`` is 1.0
+       to 5.2 mV at the nine points against the project's row of ±1 mV. Both
+       stand open (``polesize:misses:mdac_cm_convergence``,
+       ``telescopic_ota:spec:cm_drift``, ``doc/benches.md``).
    * - R16
      - Output capacitance explains a fifth of the extraction penalty, so a
        model with C_out alone predicts a pass for a block that takes twice
@@ -339,6 +371,14 @@ benches must follow this rule.
 The two periods that precede the measured step of ``mdac`` (R13) hold only
 while its drift goal is met.
 
+The ``mdac`` bench of step 5 shows the case on the OTA itself. Started at
+the CMFB's DC steady state, it reads 24.66 mV of common-mode error on the RC
+netlist at tt 27 °C after one regular period, while the error settles at
+32.30 mV after twelve more, and the drift between its two amplify phases is
+3.50 mV. The drift row (``cm_drift``, ±1 mV) is in the project's
+configuration and fails at the nine points, so a reading taken too early is
+flagged. ``mdac_mc`` (step 6) is not built yet.
+
 Charge sharing takes part of the step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -378,9 +418,13 @@ pass a slow OTA. D = −1 at Vin = 0 lies at the edge of what the 1.5-bit
 redundancy corrects (a comparator offset of Vref/4) and leaves 96.5 % of the
 step.
 
-Outcome: the settling model of step 3 starts from the same case.
+Outcome: the settling model of step 3 starts from the same case, and the
+``mdac`` bench measures it: Vin = 0 and D = −1 after the −0.5 V hold.
+On the RC netlist at tt 27 °C (``doc/benches/mdac_studies.py step``) the
+differential output stands at −0.504 V before the edge and at −0.465 V
+0.15 ns after it, the level that the charge balance gives for charge sharing
+alone. The OTA has begun to slew by then, so the figure shows the size of the
+jump rather than an exact split.
 ``polesize.models.settling.step_left`` solves the charge balance and gives
 0.9649 V, and ``tests/test_model_settling.py`` holds it against this table
-within 1 mV and settles that step in the tanh testbench. The ``mdac`` bench is
-not built yet. Its measured amplify phase is D = −1 with Vin = 0 after the
-−0.5 V hold, and the bench definition must say so.
+within 1 mV and settles that step in the tanh testbench.

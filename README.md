@@ -2,7 +2,7 @@
 
 polesize-ota sizes the residue amplifier of a 1.5-bit pipeline ADC stage on SKY130 1.8 V devices, with the power-reduction models of the thesis Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters (chapters 3 and 4). Every block it sizes is drawn in Magic and proven in ngspice, Magic, netgen and `signoff`. The first block is a gain-boosted telescopic OTA with a switched-capacitor CMFB, for a 50 MS/s MDAC stage, signed off at tt, ss and ff from −40 to 125 °C.
 
-At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, the layout places the matched pairs common-centroid with a guard ring around every device group (`doc/layout.md`), and `signoff` judges the layout and the `ac` testbench on the extracted netlist. The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
+At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, the layout places the matched pairs common-centroid with a guard ring around every device group (`doc/layout.md`), and `signoff` judges the layout and three testbenches on the extracted netlist at the nine PVT points: the open-loop `ac` bench, the `mdac` bench, which runs the OTA in the 50 MS/s flip-around MDAC with clock-boosted kit switches and recomputes its settling time in NumPy, and the `loop` bench, which measures the loop gain of the amplify phase with a loop-gain probe (`doc/benches.md`). The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
 
 ## Set-up
 
@@ -39,12 +39,13 @@ Other targets serve while designing.
 | `layout/telescopic_ota.tcl` | Magic script that draws the block into `build/gds` and `build/lef` |
 | `layout/check_guard_ring.py`, `layout/floorplan.py` | KLayout scripts: the guard-ring check and the layout picture |
 | `data/gmid/` | gm/ID tables, one compressed NumPy file per corner and temperature, written by `make tables` |
-| `benches/` | ngspice testbenches that `signoff` runs |
+| `benches/` | ngspice testbenches that `signoff` runs, and the NumPy post script of `mdac` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `polesize/models/` | the thesis's models, each derived in sympy and evaluated in NumPy |
-| `doc/` | first-cut hand calculation, gm/ID tables, models, layout, CI budget, design review |
+| `doc/` | first-cut hand calculation, gm/ID tables, models, layout, testbenches, CI budget, design review |
 | `doc/layout/` | the closed-loop step probe and the node-group study of the extracted capacitance |
 | `doc/models/` | behavioural ngspice decks that check the settling and CMFB models |
+| `doc/benches/` | the runs behind `doc/benches.md`: longer starts, held and free residue, time step, the chart of the measured phase, and the second simulation of the loop gain |
 | `doc/figures/` | gm/ID and model charts and the layout picture, each with a note that names its source, written by `make plots` |
 | `tests/` | unit tests, their case files and fault patches |
 
