@@ -418,13 +418,15 @@ pass a slow OTA. D = −1 at Vin = 0 lies at the edge of what the 1.5-bit
 redundancy corrects (a comparator offset of Vref/4) and leaves 96.5 % of the
 step.
 
-Outcome: the settling model of step 3 starts from the same case, and the
-``mdac`` bench measures it: Vin = 0 and D = −1 after the −0.5 V hold.
-On the RC netlist at tt 27 °C (``doc/benches/mdac_studies.py step``) the
-differential output stands at −0.504 V before the edge and at −0.465 V
-0.15 ns after it, the level that the charge balance gives for charge sharing
-alone. The OTA has begun to slew by then, so the figure shows the size of the
-jump rather than an exact split.
+Outcome: the settling model of step 3 starts from the same case.
 ``polesize.models.settling.step_left`` solves the charge balance and gives
 0.9649 V, and ``tests/test_model_settling.py`` holds it against this table
 within 1 mV and settles that step in the tanh testbench.
+
+The ``mdac`` bench of step 5 measures the same case: Vin = 0 and D = −1 after
+the −0.5 V hold. In its run on the RC netlist at tt 27 °C
+(``doc/benches/mdac_studies.py step``, read from the raw file of the 50 ps
+run) the differential output stands at −0.504 V before the edge and at
+−0.465 V 0.15 ns after it, the level that the charge balance gives for charge
+sharing alone. The OTA has begun to slew by then, so the figure shows the size
+of the jump rather than an exact split.

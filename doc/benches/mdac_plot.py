@@ -3,7 +3,7 @@
     build/venv/bin/python doc/benches/mdac_plot.py build/signoff/telescopic_ota/spec/mdac --out doc/figures
 
 Reads POINT/mdac.raw under the run folder, writes mdac_step.png with its note mdac_step.txt, and prints a table of
-the step at each point: the jump at the edge (charge sharing), the overshoot and its time, the first entry into a
+the step at each point: the move of the output in the first 0.2 ns (charge sharing and the start of the slew), the overshoot and its time, the first entry into a
 10 mV band and the settling time into the 1 mV band.
 """
 
@@ -44,7 +44,7 @@ def main(argv=None):
         sys.exit(f"mdac_plot: no POINT/mdac.raw under {arguments.runs}")
 
     figure, (step, error, booster) = plt.subplots(3, 1, figsize=(8, 10), sharex=True)
-    print("| point | jump at the edge (mV) | overshoot (mV) | peak (ns) | within 10 mV (ns) | within 1 mV (ns) |")
+    print("| point | move in the first 0.2 ns (mV) | overshoot (mV) | peak (ns) | within 10 mV (ns) | within 1 mV (ns) |")
     print("|---|---|---|---|---|---|")
     for index, folder in enumerate(points):
         try:

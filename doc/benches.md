@@ -28,11 +28,11 @@ The previous residue is held in φ1 by one floating source between the outputs t
 | 20.0 to 29.6 | φ1 | sampling |
 | 30.0 to 70.0 | φ2, held | measured amplify phase; the settled value is read at 69.9 ns |
 
-Every edge takes 0.1 ns, and 0.3 ns lie between the fall of one phase and the rise of the other. The parameter `pre` of the deck puts that many more periods in front. Each clock is a PWL source in series with two pulse trains, the second delayed by `pre` periods and of opposite sign, because controlled sources or B-sources for the clocks made the KLU solver take 25 Newton iterations per time point instead of 2.6.
+Every edge takes 0.1 ns, and 0.3 ns lie between the fall of one phase and the rise of the other. The parameter `pre` of the deck puts that many more periods in front. Each clock is a PWL source in series with two pulse trains, the second delayed by `pre` periods and of opposite sign, because controlled sources or B-sources for the clocks made the KLU solver take 25 Newton iterations per time point instead of 2.6 (on the schematic at tt 27 °C).
 
 ### Operating point
 
-The output common mode has a gain of several thousand from `cmfb`, so the deck starts at the CMFB's own steady state (finding R15): a servo sets `cmfb` = `cmref` + output common mode − `vcm` for the operating point. The plan asks for a 1 GH inductor in the servo path. On the RC netlist that inductor made KLU take 26 Newton iterations per time point (18 737 iterations for 706 points of the first 20 ns at tt 27 °C, against 1 217 for 442 points without it), and a 1 GΩ resistor in its place left 4.1 mV of leakage drop on `cmfb` at tt 27 °C. The path is therefore an ideal switch that is closed for the operating point and opens at 10 ps, so the operating point is exact and the servo does nothing during the transient.
+The output common mode has a gain of several thousand from `cmfb`, so the deck starts at the CMFB's own steady state (finding R15): a servo sets `cmfb` = `cmref` + output common mode − `vcm` for the operating point. The plan asks for a 1 GH inductor in the servo path. On the RC netlist that inductor made KLU take 26 Newton iterations per time point (18 737 iterations for 706 points of the first 20 ns at tt 27 °C, against 1 217 for 442 points with a 1 GΩ resistor in its place), and the resistor left 4.1 mV of leakage drop on `cmfb` (on the schematic at tt 27 °C). These comparisons and the clock comparison above were run once on copies of the deck that are not kept. The path is therefore an ideal switch that is closed for the operating point and opens at 10 ps, so the operating point is exact and the servo does nothing during the transient.
 
 ### Figures
 
@@ -40,8 +40,8 @@ The output common mode has a gain of several thousand from `cmfb`, so the deck s
 |---|---|
 | `settle_ns` | time from the last rising φ2 edge (the 0.9 V crossing) to the last instant at which `outp` − `outn` is more than 1 mV from its value at 69.9 ns |
 | `final_error_mv` | `outp` − `outn` at 69.9 ns against +0.5 V |
-| `cm_error_mv` | magnitude of (`outp` + `outn`)/2 − `vcm` at the end of the regular amplify phase, 0.1 ns before φ2 falls |
-| `cm_drift_mv` | the same common mode one period later, 9.45 ns into the held phase, minus the first |
+| `cm_error_mv` | magnitude of (`outp` + `outn`)/2 − `vcm` at the end of the regular amplify phase, 0.1 ns before φ2 falls through 0.9 V |
+| `cm_drift_mv` | the same common mode one period later, 9.5 ns after the edge of the held phase, minus the first |
 | `idd_ma` | mean current of `vdd` from 0 to 40 ns, two clock periods, `ibias` included |
 | `slew_v_per_us` | 0.6 times the step over the time between its 20 % and 80 % crossings |
 | `booster_dip_mv` | the largest fall of `gn1` or `gn2`, or rise of `gp1` or `gp2`, from its settled level after the edge |
@@ -83,9 +83,23 @@ On the schematic at tt 27 °C the same bench gives 6.30 ns, 7.5 mV of common-mod
 
 ![mdac step](figures/mdac_step.png)
 
-The step slews for about 4 ns, at 235 to 305 V/us, overshoots by 100 to 235 mV with its peak 5.0 to 5.4 ns after the edge, and then rings at about 0.8 GHz. The ring decays slowly, so the output comes within 10 mV of its settled value 3.6 to 4.5 ns after the edge and yet crosses the 1 mV band for the last time 8.2 to 11.6 ns after it. The overshoot and the ring, not the slewing or the linear settling, decide the figure. The table of `doc/benches/mdac_plot.py` gives the step at each point.
+The step slews for about 4 ns, at 235 to 305 V/us, passes its settled value, overshoots by 75 to 235 mV with its peak 4.3 to 6.1 ns after the edge, and then rings with a period of about 1.3 ns. The output stays within 10 mV of its settled value only from 5.4 to 9.1 ns after the edge and within 1 mV from 8.2 to 11.6 ns. The overshoot and the ring, not the slewing or the linear settling, decide the figure. `doc/benches/mdac_plot.py` draws the chart above and prints this table from the same runs:
 
-The booster outputs show the cause, as the closed-loop step probe of `doc/layout.md` showed before. During the slew the input device on one side turns off, and the NMOS booster of that side pulls its cascode gate (`gn2`) from about 1.25 V down to 0.47 to 0.74 V, so that cascode carries no current. `booster_dip_mv` is 593 to 830 mV. The gate comes back only 5 to 7 ns after the edge, and meanwhile the other side drives the output past its final value. The four booster outputs are back within 5 mV only 8.8 to 11.3 ns after the edge. The ring that follows is that of the booster loops. The plan gives them 33 to 38° of phase margin from loop-gain runs made at its third review, and the `booster` bench that would measure it here at every point is not built yet (step 7). The largest overshoot is at −40 °C and the longest time at ss 125 °C, where the slew is slowest and the booster recovery longest.
+| point | move in the first 0.2 ns (mV) | overshoot (mV) | peak (ns) | within 10 mV (ns) | within 1 mV (ns) |
+|---|---|---|---|---|---|
+| tt −40 °C | 44.3 | 222.9 | 5.59 | 8.43 | 10.68 |
+| tt 27 °C | 60.8 | 164.2 | 5.20 | 8.11 | 10.73 |
+| tt 125 °C | 74.5 | 103.4 | 4.87 | 6.24 | 8.89 |
+| ss −40 °C | 31.1 | 195.9 | 6.09 | 9.06 | 11.34 |
+| ss 27 °C | 43.8 | 157.5 | 5.74 | 8.80 | 11.43 |
+| ss 125 °C | 57.4 | 102.3 | 5.39 | 8.51 | 11.59 |
+| ff −40 °C | 64.8 | 235.0 | 4.98 | 6.53 | 9.05 |
+| ff 27 °C | 76.9 | 154.4 | 4.59 | 6.02 | 8.17 |
+| ff 125 °C | 89.5 | 75.2 | 4.25 | 5.37 | 8.92 |
+wrote doc/figures/mdac_step.png
+wrote doc/figures/mdac_step.txt
+
+The booster outputs show the cause, as the closed-loop step probe of `doc/layout.md` showed before. During the slew the input device on one side turns off, and the NMOS booster of that side pulls its cascode gate `gn2` from its settled 1.15 to 1.34 V down to 0.32 to 0.74 V, while `gn1` falls by only 0.16 to 0.18 V. `booster_dip_mv` is 593 to 830 mV. `gn2` returns and overshoots its level about 6 ns after the edge, and meanwhile the other side drives the output past its final value. The four booster outputs are back within 5 mV only 8.8 to 11.3 ns after the edge. The ring that follows is that of the booster loops. The plan gives them 33 to 38° of phase margin from loop-gain runs made at its third review, and the `booster` bench that would measure it here at every point is not built yet (step 7). The overshoot is largest at −40 °C and smallest at 125 °C, and the settling time is longest at ss 125 °C, where the slew is slowest and the booster recovery longest.
 
 The switches are not the limit. At tt 27 °C the step with a 20 ps time step settles within 0.02 ns of the 50 ps run, the φ2 switches carry the gate 1.67 V above the level they pass, and the output reaches −0.465 V 0.15 ns after the edge, the level of charge sharing alone (second review, charge-sharing case). The limits of the design are therefore those of the booster step (step 7 of the plan): a keep-alive current that keeps the NMOS booster loop closed while its input device is off, and the booster placement. The stretch row `slew_rate` misses at ss. The supply current, and with it the tail current, is within 4 % of tt there, while the MIM capacitors of Cs, Cf and CL are 12 % larger at the high capacitor corner of ss, and the slew rate falls by 9 % (264.7 to 240.6 V/us at 27 °C).
 
@@ -93,14 +107,14 @@ The switches are not the limit. At tt 27 °C the step with a 20 ps time step set
 
 The CMFB is started at its DC steady state, which leaves out the charge that its switches inject on C1 at every transfer. What remains converges by about 0.6 per period (two transfers, each keeping C2/(C1 + C2) = 0.8 of the error in the model of `doc/models.md`), so the reading after one regular period is not the settled one, and `cm_drift_mv` shows it. `doc/benches/mdac_studies.py periods` runs the same bench with more periods in front (`pre`), on the RC netlist at tt 27 °C:
 
-| periods in front | cm_error_mv | cm_drift_mv | run time on one core (s) |
+| periods in front | cm_error_mv | cm_drift_mv | run time, one thread (s) |
 |---|---|---|---|
 | 0 | 24.66 | 3.50 | 24 |
 | 2 | 29.66 | 0.96 | 40 |
 | 6 | 31.90 | 0.17 | 73 |
 | 12 | 32.30 | 0.02 | 97 |
 
-Two more periods change `cm_error_mv` by 5.0 mV, so the bench's reading after its start is 7.6 mV below the settled error of 32.3 mV, and the settled error misses the 30 mV row at tt 27 °C. The issue asked to show a change below 1 mV. The case is listed as `polesize:misses:mdac_cm_convergence`, and the row `cm_drift` stays pending with it. Running the bench long enough to settle would cost 70 s a run against its 30 s budget. On the schematic the settled error is 25.3 mV (12 periods in front), so the layout adds about 7 mV. The replica error of the `ac` bench is only 6 to 8 mV, so most of the settled error comes from switch injection and clock coupling in the CMFB, not from the replica.
+Two more periods change `cm_error_mv` by 5.0 mV, so the bench's reading after its start is 7.6 mV below the settled error of 32.3 mV, and the settled error misses the 30 mV row at tt 27 °C. Finding R15 expected a change below 1 mV. The case is listed as `polesize:misses:mdac_cm_convergence`, and the row `cm_drift` stays pending with it. Running the bench long enough to settle would cost 70 s a run against its 30 s budget. On the schematic the settled error is 25.3 mV (12 periods in front), so the layout adds about 7 mV. The replica error of the `ac` bench is only 6 to 8 mV, so most of the settled error comes from switch injection and clock coupling in the CMFB, not from the replica.
 
 Finding R10 was run on the schematic at tt 27 °C with a copy of the netlist that puts a source of 15 mV in series with the replica's gate (`doc/benches/mdac_studies.py hold`). With the previous residue held differentially, as the bench does, the settled common-mode error grows by 20.3 mV (25.3 to 45.6 mV); with both outputs held against ground in φ1 it grows by 24.1 mV (31.4 to 55.5 mV), and it reads 6 mV higher with no offset at all. The floating hold is therefore kept, but the CMFB passes a replica error to the output by about 1.35 rather than 1, because the injection of its switches depends on the levels they pass.
 

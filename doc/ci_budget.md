@@ -35,7 +35,15 @@ Not run yet, so not measured: sizing, CACE and the ratio table, mismatch, and th
 
 ## Bench runs on one core
 
-Each run of a bench has a budget on one core. The `ac` bench took 63 s for nine runs on two cores in the CI run above, about 14 s a run, against its budget of 15 s. `mdac` does not exist yet; the layout step budgets it through the closed-loop step probe of `doc/layout.md`, which must cost at most 0.3 s per simulated nanosecond on one core at its slowest point. On this layout it costs 0.31 s per ns at tt 27 °C as the median of three runs (0.38 at worst), against 1.30 s per ns for the first cut and 0.014 s per ns for the schematic. An 80 ns `mdac` run would so take about 25 s plus its operating point against 30 s. The runs are listed in `doc/layout.md`, and the miss stands as `polesize:misses:step_cost`.
+Each run of a bench has a budget on one core. The times below are single runs of `polesize deck BENCH --include build/extracted/telescopic_ota.spice --corner C --temp T` under `taskset -c N`, with other runs on the other cores, at the layout of commit 4cf3ebc. They include about 5 s of reading the kit and the netlist.
+
+| bench | budget | measured | points |
+|---|---|---|---|
+| `ac` | 15 s | about 14 s a run (63 s for nine runs on two cores in the whole run above) | nine |
+| `mdac` | 30 s | 23.6 s at tt 27 °C, 26.5 s at ss 125 °C, 27.5 s at tt −40 °C | three |
+| `loop` | 15 s | 10.4 to 13.7 s, slowest ss 27 °C | nine |
+
+An `mdac` run simulates 70 ns, so its transient costs about 0.25 s per simulated nanosecond on the RC netlist. Two more clock periods in front of the measured phase cost 16 s at tt 27 °C (40 s in all), which is why the bench reads its common mode one period after its start (`doc/benches.md`). The closed-loop step probe of the layout step costs 0.31 s per ns at its slowest point (`doc/layout.md`), and that miss stays listed as `polesize:misses:step_cost`, because the probe is still the layout's own measure.
 
 ## gm/ID tables
 
