@@ -128,9 +128,14 @@ Findings
        bench, stretch rows share the binding runs, and CACE runs at tt
        27 °C and at each figure's predicted worst point only.
      - ``.ci/run`` on a fresh clone under ``taskset -c 0,1``, with every
-       step time in the CI budget document: 3 min 45 s at step 1. The
-       ``ac`` bench takes 22 to 24 s a run on one core against its 15 s
-       budget, and the later benches are not built yet.
+       step time in the CI budget document: 3 min 45 s at step 1 and
+       5 min 14 s at step 5 (commit 24041e5), with the ``ac``, ``mdac`` and
+       ``loop`` benches at the nine points. On one core at tt 27 °C an
+       ``ac`` run took 10.6 s (its budget 15 s), ``mdac`` runs 22.9 to
+       27.5 s at three points (30 s) and ``loop`` runs 10.4 to 13.7 s at
+       the nine points (15 s). ``mdac_mc``, ``swing``, ``noise``, CACE and
+       the fault patches are not built yet. At step 1 an ``ac`` run of the
+       first cut took 22 to 24 s.
    * - R7
      - ``signoff`` runs a ratio fault on a clean copy that holds no CACE
        results, so ``make check-ratios`` fails there and the fault is reported
@@ -243,7 +248,7 @@ runs and the order in which sizing reads the layout.
        per ns as the median of three runs and 0.38 s at worst, against 1.30 s
        for the first cut, so the budget is missed by a little and stands as
        ``polesize:misses:step_cost``. The ``mdac`` bench of step 5 (70 ns
-       simulated) took 26.5 s at ss 125 °C, 27.5 s at tt −40 °C and 23.6 s
+       simulated) took 26.5 s at ss 125 °C, 27.5 s at tt −40 °C and 22.9 s
        at tt 27 °C on one core, within its 30 s budget (``doc/ci_budget.md``).
    * - R15
      - A ``.ic`` on ``cmfb`` alone rails the outputs, because the common-mode

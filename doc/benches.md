@@ -136,11 +136,11 @@ Finding R13 was run at tt 27 °C on the RC netlist with a maximum time step of 5
 | 50 ps | 10.7317 | 0.000004 | 24.66 |
 | 20 ps | 10.7137 | −0.000006 | 24.60 |
 
-The 20 ps run took about twice as long, both runs together 59 s on two cores.
+Both runs together took 59 s on two cores.
 
 ### Cost
 
-One run on one core of the machine of `doc/ci_budget.md` took 26.5 s at ss 125 °C and 27.5 s at tt −40 °C, within the 30 s budget, with 23.6 s at tt 27 °C. About 5 s of it is reading the netlist. The transient costs about 0.25 s per simulated nanosecond.
+One run on one core of the machine of `doc/ci_budget.md` took 26.5 s at ss 125 °C and 27.5 s at tt −40 °C, within the 30 s budget, and 22.9 s at tt 27 °C. About 5 s of it is reading the netlist. The transient costs about 0.25 s per simulated nanosecond.
 
 ## The `loop` bench
 

@@ -1,13 +1,13 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit f1a88b2, at step 4 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
+CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit 24041e5, at step 5 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
 
 ## Whole run
 
 The run was started on a fresh clone with an empty HOME and held to two cores:
 
 ```
-git clone <project> /tmp/ci/c && cd /tmp/ci/c
+git clone <project> <folder>/c && cd <folder>/c
 HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 ```
 
@@ -15,23 +15,25 @@ HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 | step | measured on 2 cores | plan's estimate |
 |---|---|---|
-| virtual environment and pip install, with NumPy, sympy and matplotlib | 46 s | 3 min |
-| unit tests, 514 cases (the lookup against direct ngspice runs, the layout redraw with its extraction, the guard-ring check on altered copies of the layout, the step probe against NumPy, the second-review cases and the model checks among them) | 99 s | 2 min |
+| virtual environment and pip install, with NumPy, sympy and matplotlib | 28 s | 3 min |
+| unit tests, 552 cases (the lookup against direct ngspice runs, the layout redraw with its extraction, the guard-ring check on altered copies of the layout, the step probe and the `mdac` post script against NumPy, the `loop` bench and its check on the schematic, the second-review cases and the model checks among them) | 77 s | 2 min |
 | views written again: netlists, the tt 27 °C gm/ID table, its charts, the model charts, the layout and its picture | 33 s | 3 min, with tables, sizing, netlists and layout |
-| guard-ring check | 0.5 s | |
-| `signoff run`: rebuilt, thirteen views | 1 s | |
-| `signoff run`: drc | 13 s | 6 min, for drc, lvs and extraction |
-| `signoff run`: lvs | 6 s | |
-| `signoff run`: pex | 21 s | |
+| guard-ring check | 0.4 s | |
+| `signoff run`: rebuilt, thirteen views | 0 s | |
+| `signoff run`: drc | 8 s | 6 min, for drc, lvs and extraction |
+| `signoff run`: lvs | 4 s | |
+| `signoff run`: pex | 14 s | |
 | `signoff run`: lef | 1 s | |
-| `signoff run`: spec, the `ac` bench at nine PVT points | 63 s | 9 min, for every bench |
-| `signoff run`: faults, two planted and four without a patch yet | 19 s | 20 min, for eight entries |
-| `signoff run` as a whole | 83 s | |
-| `.ci/run` as a whole | 4 min 22 s | 53 min |
+| `signoff run`: spec, the `ac`, `mdac` and `loop` benches at nine PVT points each | 163 s | 10 min, for the binding and stretch rows |
+| `signoff run`: faults, two planted and four without a patch yet | 12 s | 20 min, for eight entries |
+| `signoff run` as a whole | 176 s | |
+| `.ci/run` as a whole | 5 min 14 s | 54 min |
 
-The layout step (step 4) made the `ac` bench cheaper: 63 s for its nine runs against 96 s at step 3, because the RC netlist holds 7 609 wiring resistors and 176 devices instead of 35 086 and 403, and because the bench is now a plain deck whose operating point converges by itself, so each run solves one netlist instead of two. The unit tests grew by 40 s: the layout redraw now extracts its result (about 20 s), and the guard-ring tests draw the layout once and check nine altered copies (about 15 s). A second clean run at commit 04cb945, which changed only the two layout fault patches and this file, took 3 min 42 s (unit tests 82 s, `signoff run` 69 s, `ac` 51 s). At step 3 (commit 1aeba02) the whole run took 4 min 4 s.
+The `mdac` and `loop` benches of step 5 added about 100 s to the spec check (63 s for the `ac` bench alone at step 4) and 9 unit tests of the loop probe plus 26 of the post script. `make signoff` on a second fresh clone with an empty HOME, held to two other cores at the same time, took 3 min 27 s and ended SIGNOFF FAIL, because its `rebuilt` entries name files that only `make rebuilt` writes.
 
-Not run yet, so not measured: sizing, CACE and the ratio table, mismatch, and the benches other than `ac`.
+At step 4 (commit f1a88b2) the whole run took 4 min 22 s, with 83 s for `signoff run`, and at step 3 (commit 1aeba02) 4 min 4 s.
+
+Not run yet, so not measured: sizing, CACE and the ratio table, mismatch (`mdac_mc`), the `swing`, `noise` and `booster` benches, and the four booster faults, which fail at once for want of their patches.
 
 ## Bench runs on one core
 
@@ -39,8 +41,8 @@ Each run of a bench has a budget on one core. The times below are single runs of
 
 | bench | budget | measured | points |
 |---|---|---|---|
-| `ac` | 15 s | about 14 s a run (63 s for nine runs on two cores in the whole run above) | nine |
-| `mdac` | 30 s | 23.6 s at tt 27 °C, 26.5 s at ss 125 °C, 27.5 s at tt −40 °C | three |
+| `ac` | 15 s | 10.6 s at tt 27 °C | one |
+| `mdac` | 30 s | 22.9 s at tt 27 °C, 26.5 s at ss 125 °C, 27.5 s at tt −40 °C | three |
 | `loop` | 15 s | 10.4 to 13.7 s, slowest ss 27 °C | nine |
 
 An `mdac` run simulates 70 ns, so its transient costs about 0.25 s per simulated nanosecond on the RC netlist. Two more clock periods in front of the measured phase cost 16 s at tt 27 °C (40 s in all), which is why the bench reads its common mode one period after its start (`doc/benches.md`). The closed-loop step probe of the layout step costs 0.31 s per ns at its slowest point (`doc/layout.md`), and that miss stays listed as `polesize:misses:step_cost`, because the probe is still the layout's own measure.
