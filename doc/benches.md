@@ -156,7 +156,7 @@ The probe is a Tian probe (Tian, Wang and Middlebrook, 2001) driven in antiphase
 | `crossover_mhz` | the first fall of \|T\| through 1 |
 | `pm_deg` | 180° plus the phase of T there |
 
-One `sp` analysis solves the operating point once, where two `ac` runs would solve it twice (about 20 s a run on the RC netlist against 10 to 14 s). On the schematic at tt 27 °C a deck with two separate `ac` runs gave 198.717 MHz and 86.6245° against 198.721 MHz and 86.6244° from the `sp` form.
+One `sp` analysis solves the operating point once, where two `ac` runs would solve it twice (about 20 s a run on the RC netlist against 10 to 14 s). On the schematic at tt 27 °C a deck with two separate `ac` runs, made once for this comparison and not kept, gave 198.717 MHz and 86.6245° against 198.721 MHz and 86.6244° from the `sp` form.
 
 ### Checks
 
