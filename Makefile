@@ -9,7 +9,7 @@ SPEC := specs/first_stage.toml
 KLAYOUT_PY = $${PYTHON_EXE:?PYTHON_EXE must name a python with the klayout module}
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all signoff check spec netlist layout rings test first-cut tables plots rebuilt step clean
+.PHONY: all signoff check spec netlist layout rings test first-cut tables plots rebuilt step mc clean
 
 all: signoff
 
@@ -58,6 +58,13 @@ TEMP ?= 27
 step: $(VENV)/ready build/gds/$(BLOCK).gds
 	signoff extract signoff/$(BLOCK).toml
 	time taskset -c 0 $(PY) -m polesize deck doc/layout/step.spice --include build/extracted/$(BLOCK).spice --corner $(CORNER) --temp $(TEMP)
+
+# mismatch beyond the 40 samples of the specification, spread over every core; not part of make check
+SAMPLES ?= 200
+# a row that misses leaves signoff's status, after the table and chart are written
+mc: $(VENV)/ready build/gds/$(BLOCK).gds
+	time signoff sim signoff/$(BLOCK).toml mdac_mc --corner tt --samples $(SAMPLES); status=$$?; \
+	$(PY) -m polesize mc-report build/signoff/$(BLOCK).sim.mdac_mc/spec/mdac_mc --out build/mc && exit $$status
 
 signoff: spec netlist layout
 	signoff run signoff/$(BLOCK).toml

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import gmid, netlist, parasitics, sizes, spec, spice, sweep
+from . import gmid, montecarlo, netlist, parasitics, sizes, spec, spice, sweep
 
 
 def _netlist(arguments):
@@ -126,6 +126,21 @@ def _node_groups(arguments):
     return 0
 
 
+def _mc_report(arguments):
+    try:
+        samples, figures = montecarlo.read(arguments.folder, arguments.figure or montecarlo.FIGURES)
+        text = montecarlo.report(samples, figures, arguments.folder.as_posix())
+        arguments.out.mkdir(parents=True, exist_ok=True)
+        (arguments.out / "mdac_mc_spread.md").write_text(text)
+        montecarlo.histograms(samples, figures, arguments.folder.as_posix(), arguments.out / "mdac_mc_histogram.png")
+    except (OSError, montecarlo.MonteCarloError) as error:
+        print(f"polesize mc-report: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    print(f"wrote {arguments.out / 'mdac_mc_spread.md'} and {arguments.out / 'mdac_mc_histogram.png'}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="polesize", description="Sizing of pipeline-stage residue amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -178,6 +193,13 @@ def main(argv=None):
     command.add_argument("extracted", type=Path, help="extracted netlist, such as build/extracted/telescopic_ota.spice")
     command.add_argument("--out", type=Path, required=True, help="folder of the group netlists")
     command.set_defaults(run=_node_groups)
+
+    command = commands.add_parser("mc-report", help="spread and histograms of the mismatch samples of a bench run")
+    command.add_argument("folder", type=Path, help="bench folder of signoff sim, such as "
+                         "build/signoff/telescopic_ota.sim.mdac_mc/spec/mdac_mc")
+    command.add_argument("--out", type=Path, default=Path("build/mc"), help="folder of the table and chart")
+    command.add_argument("--figure", action="append", help="figure to read (default cm_error_mv and offset_mv)")
+    command.set_defaults(run=_mc_report)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
