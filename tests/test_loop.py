@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from polesize import spice
+from splice import control_section, splice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/loop.spice"
@@ -23,23 +24,16 @@ def load_check():
 def probe_parts(bench):
     """The probe ports and the control section of the loop bench, as written there."""
     ports = [line for line in bench.split("\n") if re.match(r"v(gap|shunt)[pn] ", line)]
-    control = re.search(r"(?ms)^\.control\n.*?^\.endc\n", bench)
+    control = control_section(bench)
     if len(ports) != 4 or control is None:
         raise ValueError("loop bench lacks its four probe ports or its control section")
-    return "\n".join(ports) + "\n", control.group(0)
+    return "\n".join(ports) + "\n", control
 
 
 def hand_deck(bench, **params):
     """The ideal case with the bench's own probe and formula spliced in, and some parameters replaced."""
     ports, control = probe_parts(bench)
-    text = CASE.read_text()
-    if PROBE_MARK not in text or CONTROL_MARK not in text:
-        raise ValueError(f"{CASE} lacks its splice marks")
-    text = text.replace(PROBE_MARK, PROBE_MARK + ports).replace(CONTROL_MARK, control)
-    for name, value in params.items():
-        text, count = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text)
-        assert count == 1, f"no parameter {name} in {CASE}"
-    return text
+    return splice(CASE, {PROBE_MARK: ports, CONTROL_MARK: control}, **params)
 
 
 # beta = 1/2 and 1 pF on each output. With gm = 1.777153 mS the first case has |t| = 1 at 100 MHz, on its second

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from polesize import spice
+from splice import control_section, splice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/mdac_mc.spice"
@@ -23,17 +24,10 @@ def load_studies():
 def spliced(bench, **params):
     """The fixed-level case with the bench's parameters and control section, some parameters replaced."""
     lines = [line for line in bench.split("\n") if line.startswith((".param", ".csparam"))]
-    control = re.search(r"(?ms)^\.control\n.*?^\.endc\n", bench)
+    control = control_section(bench)
     if not lines or control is None:
         raise ValueError("mdac_mc bench lacks its parameters or its control section")
-    text = CASE.read_text()
-    if PARAM_MARK not in text or CONTROL_MARK not in text:
-        raise ValueError(f"{CASE} lacks its splice marks")
-    text = text.replace(PARAM_MARK, PARAM_MARK + "\n".join(lines) + "\n").replace(CONTROL_MARK, control.group(0))
-    for name, value in params.items():
-        text, count = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text)
-        assert count == 1, f"no parameter {name}"
-    return text
+    return splice(CASE, {PARAM_MARK: "\n".join(lines) + "\n", CONTROL_MARK: control}, **params)
 
 
 # the case holds s at 0.2, -2 and -4 mV at the ends of the first three phi1 phases, so the two periods add

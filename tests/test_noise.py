@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from polesize import spice
+from splice import control_section, splice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/noise.spice"
@@ -28,23 +29,16 @@ def load_check():
 def referral_parts(bench):
     """The input sources and the control section of the noise bench, as written there."""
     sources = [line for line in bench.split("\n") if re.match(r"(vsig|esig[pn]|cin[pn]) ", line)]
-    control = re.search(r"(?ms)^\.control\n.*?^\.endc\n", bench)
+    control = control_section(bench)
     if len(sources) != 5 or control is None:
         raise ValueError("noise bench lacks its five input sources or its control section")
-    return "\n".join(sources) + "\n", control.group(0)
+    return "\n".join(sources) + "\n", control
 
 
 def hand_deck(bench, **params):
     """The ideal case with the bench's own sources and control section spliced in, and some parameters replaced."""
     sources, control = referral_parts(bench)
-    text = CASE.read_text()
-    if SOURCE_MARK not in text or CONTROL_MARK not in text:
-        raise ValueError(f"{CASE} lacks its splice marks")
-    text = text.replace(SOURCE_MARK, SOURCE_MARK + sources).replace(CONTROL_MARK, control)
-    for name, value in params.items():
-        text, count = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text)
-        assert count == 1, f"no parameter {name} in {CASE}"
-    return text
+    return splice(CASE, {SOURCE_MARK: sources, CONTROL_MARK: control}, **params)
 
 
 # rin sits at the input, so the input noise is its own density at any gain. rout sits at the output, so the
