@@ -109,7 +109,7 @@ save v(outp) v(outn) v(cmfb) v(xdut.cmref)
 * own (first: the period from the operating point, d = 0; second: d = -1), so the pair of periods settles at
 * s = (second + ratio*first)/(1 - ratio^2) at the start of a pair
 let tprobe = ttwo + 0.1n
-tran 200p $&tprobe
+tran 400p $&tprobe
 let s = v(cmfb) - v(xdut.cmref) - (v(outp) + v(outn))/2 + vcm
 let tstart = tfirst - 0.1n
 meas tran s_start find s at=$&tstart
@@ -121,9 +121,10 @@ let settled = (second + ratio*first)/(1 - ratio*ratio)
 let shift = settled - s_start
 alter vshift dc = $&shift
 
-* run read: the same start with the servo moved by shift. Both runs take a longer step than mdac.spice to keep
-* within the budget; on sample 2 at pre = 4 the figures moved by less than 0.02 mV against 100 ps and 50 ps
-tran 100p $&tend
+* run read: the same start with the servo moved by shift. Both runs take longer steps than mdac.spice to keep
+* within the budget. Against a probe at 100 ps and a run at 50 ps, sample 2 moved by 0.04 mV eight periods
+* later (pre = 4) and the first reading by 0.38 mV
+tran 200p $&tend
 write mdac_mc.raw v(outp) v(outn) v(cmfb) v(xdut.cmref)
 let vd = v(outp) - v(outn)
 let cm = (v(outp) + v(outn))/2
