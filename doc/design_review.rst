@@ -8,12 +8,12 @@ findings (R1 to R13) on the plan's normal operation, its limits and mode
 changes, and its budgets, each raised before any design work. They are kept
 here with the test or run of this project that covers each.
 
-The project has finished step 5 of the order of work. The OTA exists as the
+The project has finished step 6 of the order of work. The OTA exists as the
 first-cut sizes of ``doc/first_cut.md`` at a unit finger width of 12 um, a
 netlist written by ``polesize netlist``, a Magic layout with common-centroid
 pairs and a guard ring per device group (``doc/layout.md``), and the ``ac``,
-``mdac`` and ``loop`` testbenches on the extracted netlist
-(``doc/benches.md``). The tool reads the stage specification, holds gm/ID tables of both
+``mdac``, ``loop``, ``swing``, ``noise`` and ``mdac_mc`` testbenches on the
+extracted netlist, the last with 40 mismatch samples (``doc/benches.md``). The tool reads the stage specification, holds gm/ID tables of both
 device types at the nine corner and temperature points, and holds the thesis's
 models, each derived again in sympy (``doc/models.md``). A finding counts as
 covered only when its test exists and has been run. That holds for R2, R10,
@@ -92,8 +92,12 @@ Findings
        The CMFB model passes the replica's error to the output 1:1 as the
        common-mode gain grows
        (``test_settled_error_tends_to_the_replica_error`` in
-       ``tests/test_model_cmfb.py``). ``mdac_mc`` with 40 samples (step 6) is
-       not built yet.
+       ``tests/test_model_cmfb.py``). ``mdac_mc`` at tt 27 °C on the RC
+       netlist reads 7.7 to 47.5 mV of common-mode error over the 40 samples
+       of ``signoff run``, 21 above the 30 mV of ``cm_error_mismatch``, which
+       stays pending. The circuit as drawn settles at 32.1 mV, because the
+       CMFB's switch injection adds about 25 mV to the replica's 7 mV, and a
+       replica 50 mV off raises the error by 99 mV (``doc/benches.md``).
    * - R4
      - With the booster bias removed, the cascodes either turn off and the
        step never starts, or turn hard on and the output settles to a wrong
@@ -250,6 +254,10 @@ runs and the order in which sizing reads the layout.
        ``polesize:misses:step_cost``. The ``mdac`` bench of step 5 (70 ns
        simulated) took 26.5 s at ss 125 °C, 27.5 s at tt −40 °C and 22.9 s
        at tt 27 °C on one core, within its 30 s budget (``doc/ci_budget.md``).
+       An ``mdac_mc`` run of step 6 (a probe of 41.6 ns and a run of 31.7 ns)
+       took 11.9 to 15.5 s in three runs against its 15 s budget
+       (``polesize:misses:mdac_mc_cost``), and the 40 samples of
+       ``signoff run`` are in the CI figures of ``doc/ci_budget.md``.
    * - R15
      - A ``.ic`` on ``cmfb`` alone rails the outputs, because the common-mode
        gain from ``cmfb`` is about 3500.
@@ -266,7 +274,11 @@ runs and the order in which sizing reads the layout.
        relation and settles by about 0.6 per period. ``cm_drift_mv`` is 1.0
        to 5.2 mV at the nine points against the project's row of ±1 mV. Both
        stand open (``polesize:misses:mdac_cm_convergence``,
-       ``telescopic_ota:spec:cm_drift``, ``doc/benches.md``).
+       ``telescopic_ota:spec:cm_drift``, ``doc/benches.md``). ``mdac_mc``
+       uses the same servo with an offset that a probe run of two periods
+       finds, so its start includes the switch injection. Its reading lies
+       within 0.55 mV of a run eight periods longer as drawn and with a
+       replica 50 mV off (second review, CMFB case).
    * - R16
      - Output capacitance explains a fifth of the extraction penalty, so a
        model with C_out alone predicts a pass for a block that takes twice
@@ -382,7 +394,23 @@ netlist at tt 27 °C after one regular period, while the error settles at
 32.30 mV after twelve more, and the drift between its two amplify phases is
 3.50 mV. The drift row (``cm_drift``, ±1 mV) is in the project's
 configuration and fails at the nine points, so a reading taken too early is
-flagged. ``mdac_mc`` (step 6) is not built yet.
+flagged.
+
+``mdac_mc`` (step 6) does not follow the first two rules. Nine periods in
+front would cost about three times its 15 s budget on the RC netlist, so it
+takes the fallback of the third rule in another form: a probe run of two
+periods in the same ngspice session finds the sample's own steady state, with
+the CMFB's switch injection, and the run that is read starts there
+(``doc/benches.md``). ``doc/benches/mdac_mc_studies.py start`` ran it on the
+RC netlist at tt 27 °C with the replica gate 50 mV above ``cmref``. The
+reading, 131.377 mV, lies 0.41 mV above that of the same run eight periods
+longer, 130.971 mV, within 1 mV, and the circuit as drawn reads 0.55 mV below
+its longer run. The first three mismatch samples read 0.40 to 0.45 mV below
+theirs. The case is closed for ``mdac_mc``. Its ``cm_drift_mv`` is printed
+but carries no row, because its zero-input phase lies before the state that
+the probe aims at and reads 0.09 to 1.35 mV above the regular phase over 200
+samples where the settled phases differ by −0.06 to −0.48 mV. The case stays
+open for ``mdac`` (``polesize:misses:mdac_cm_convergence``).
 
 Charge sharing takes part of the step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
 
 polesize-ota sizes the residue amplifier of a 1.5-bit pipeline ADC stage on SKY130 1.8 V devices, with the power-reduction models of the thesis Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters (chapters 3 and 4). Every block it sizes is drawn in Magic and proven in ngspice, Magic, netgen and `signoff`. The first block is a gain-boosted telescopic OTA with a switched-capacitor CMFB, for a 50 MS/s MDAC stage, signed off at tt, ss and ff from −40 to 125 °C.
 
-At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, the layout places the matched pairs common-centroid with a guard ring around every device group (`doc/layout.md`), and `signoff` judges the layout and three testbenches on the extracted netlist at the nine PVT points: the open-loop `ac` bench, the `mdac` bench, which runs the OTA in the 50 MS/s flip-around MDAC with clock-boosted kit switches and recomputes its settling time in NumPy, and the `loop` bench, which measures the loop gain of the amplify phase with a loop-gain probe (`doc/benches.md`). The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
+At this stage the OTA is sized by hand (`doc/first_cut.md`). The tool writes its netlist and the device list that the layout script reads, the layout places the matched pairs common-centroid with a guard ring around every device group (`doc/layout.md`), and `signoff` judges the layout and six testbenches on the extracted netlist (`doc/benches.md`). At the nine PVT points it runs the open-loop `ac` bench, the `mdac` bench, which runs the OTA in the 50 MS/s flip-around MDAC with clock-boosted kit switches and recomputes its settling time in NumPy, the `loop` bench, which measures the loop gain of the amplify phase with a loop-gain probe, and the `swing` bench, which measures the gain at 21 output levels. The `noise` bench gives the input-referred noise at 10 MHz, and the `mdac_mc` bench runs a short MDAC sequence at tt 27 °C with the 40 mismatch samples of the specification. The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
 
 ## Set-up
 
@@ -25,6 +25,7 @@ Other targets serve while designing.
 | `make tables` | sweeps the gm/ID tables of every corner and temperature into `data/gmid`, one ngspice process per core |
 | `make plots` | draws the gm/ID charts of tt 27 °C, the model charts (INL against DC gain, settling time against tail current) and the layout picture into `doc/figures` |
 | `make rings` | checks that every device group of the layout lies in a closed, contacted guard ring of its type (KLayout, through `$PYTHON_EXE`) |
+| `make mc SAMPLES=200` | runs the `mdac_mc` bench with that many mismatch samples over every core, writes the spread of `cm_error_mv` and `offset_mv` with their histograms into `build/mc`, and ends with `signoff`'s status |
 | `make step CORNER=ss TEMP=125` | extracts the layout and runs the closed-loop step probe on `signoff`'s RC netlist on one core |
 | `make spec` | prints the stage and the limit rows of `specs/first_stage.toml` as read, or the field at fault |
 
@@ -45,7 +46,7 @@ Other targets serve while designing.
 | `doc/` | first-cut hand calculation, gm/ID tables, models, layout, testbenches, CI budget, design review |
 | `doc/layout/` | the closed-loop step probe and the node-group study of the extracted capacitance |
 | `doc/models/` | behavioural ngspice decks that check the settling and CMFB models |
-| `doc/benches/` | the runs behind `doc/benches.md`: longer starts, held and free residue, time step, the chart of the measured phase, and the second simulation of the loop gain |
+| `doc/benches/` | the runs behind `doc/benches.md`: longer starts, held and free residue, time step, the chart of the measured phase, the second simulation of the loop gain, the convergence runs of `mdac_mc`, and the hand checks of `swing` and `noise` |
 | `doc/figures/` | gm/ID and model charts and the layout picture, each with a note that names its source, written by `make plots` |
 | `tests/` | unit tests, their case files and fault patches |
 

@@ -7,6 +7,9 @@ The benches run the cell `telescopic_ota` in the circuit that it serves, the fir
 | `ac` | `benches/ac.spice` | `gain_db`, `ugf_mhz`, `replica_error_mv` |
 | `mdac` | `benches/mdac.spice`, with `benches/mdac_post.py` | `settle_ns`, `final_error_mv`, `cm_error_mv`, `cm_drift_mv`, `idd_ma`, `slew_v_per_us`, `booster_dip_mv`, `booster_recovery_ns`, `settle_numpy_ns`, `settle_gap_ns` |
 | `loop` | `benches/loop.spice` | `pm_deg`, `crossover_mhz` |
+| `swing` | `benches/swing.spice`, with `doc/benches/swing_check.py` | `swing_vpp`, `swing_low_v`, `swing_high_v`, `swing_peak_db`, `swing_end_low_v`, `swing_end_high_v` |
+| `mdac_mc` | `benches/mdac_mc.spice` | `offset_mv`, `cm_error_mv`, `cm_drift_mv`, `cmfb_shift_mv` |
+| `noise` | `benches/noise.spice`, with `doc/benches/noise_check.py` | `input_nv_rthz`, `input_1khz_nv_rthz`, `gain_1khz_db` |
 
 ## The `mdac` bench
 
@@ -114,7 +117,7 @@ The CMFB is started at its DC steady state, which leaves out the charge that its
 | 6 | 31.90 | 0.17 | 73 |
 | 12 | 32.30 | 0.02 | 97 |
 
-Two more periods change `cm_error_mv` by 5.0 mV, so the bench's reading after its start is 7.6 mV below the settled error of 32.3 mV, and the settled error misses the 30 mV row at tt 27 °C. Finding R15 expected a change below 1 mV. The case is listed as `polesize:misses:mdac_cm_convergence`, and the row `cm_drift` stays pending with it. Running the bench long enough to settle would cost 70 s a run against its 30 s budget. On the schematic the settled error is 25.3 mV (12 periods in front), so the layout adds about 7 mV. The replica error of the `ac` bench is only 6 to 8 mV, so most of the settled error comes from switch injection and clock coupling in the CMFB, not from the replica.
+Two more periods change `cm_error_mv` by 5.0 mV, so the bench's reading after its start is 7.6 mV below the settled error of 32.3 mV, and the settled error misses the 30 mV row at tt 27 °C. Finding R15 expected a change below 1 mV. The case is listed as `polesize:misses:mdac_cm_convergence`, and the row `cm_drift` stays pending with it. The `mdac_mc` bench below starts from the steady state that a probe run of two periods finds. A probe of one period, tried once in a copy of this deck that is not kept (tt 27 °C), still read 1.45 mV low with a drift of 1.24 mV, because the first period after the operating point settles less than the later ones. A probe of two periods would add about 5 s to a run whose budget is 30 s, and the common mode would have to be read in the held phase. Running the bench long enough to settle would cost 70 s a run against its 30 s budget. On the schematic the settled error is 25.3 mV (12 periods in front), so the layout adds about 7 mV. The replica error of the `ac` bench is only 6 to 8 mV, so most of the settled error comes from switch injection and clock coupling in the CMFB, not from the replica.
 
 Finding R10 was run on the schematic at tt 27 °C with a copy of the netlist that puts a source of 15 mV in series with the replica's gate (`doc/benches/mdac_studies.py hold`). With the previous residue held differentially, as the bench does, the settled common-mode error grows by 20.3 mV (25.3 to 45.6 mV); with both outputs held against ground in φ1 it grows by 24.1 mV (31.4 to 55.5 mV), and it reads 6 mV higher with no offset at all. The floating hold is therefore kept, but the CMFB passes a replica error to the output by about 1.35 rather than 1, because the injection of its switches depends on the levels they pass.
 
@@ -141,6 +144,93 @@ Both runs together took 59 s on two cores.
 ### Cost
 
 One run on one core of the machine of `doc/ci_budget.md` took 26.5 s at ss 125 °C and 27.5 s at tt −40 °C, within the 30 s budget, and 22.9 s at tt 27 °C. About 5 s of it is reading the netlist. The transient costs about 0.25 s per simulated nanosecond.
+
+## The `mdac_mc` bench
+
+The bench is the `mdac` circuit cut to two amplify phases for the mismatch runs. The stage input is zero. The first amplify phase takes the decision D = 0, so its output is the offset of the stage times the ideal gain of 2, and the second takes D = −1 after the residue of −0.5 V, the regular phase of `mdac`. The switches, their drivers, the capacitors, the residue hold and the CMFB servo are those of `mdac`. `signoff run` runs it at tt 27 °C with the 40 mismatch samples of the specification, each with its own fixed seed. The kit's mismatch applies to every kit device of the run, the bench's switches included.
+
+| time (ns) | phase | what happens |
+|---|---|---|
+| 0 to 1.6 | φ1 | the operating point, solved with the servo |
+| 2.0 to 11.6 | φ2, D = 0 | `offset_mv` is read at 11.5 ns |
+| 12.0 to 21.6 | φ1 | the residue of −0.5 V is held; the DAC levels change to D = −1 at 16.6 ns |
+| 22.0 to 31.6 | φ2, D = −1 | `cm_error_mv` is read at 31.5 ns |
+
+The first φ1 is cut to 1.6 ns, because the operating point is already that phase. The clocks are pulse sources of the 20 ns period, and the DAC levels a pulse source of two periods, so the parameter `pre` of the deck puts that many more pairs of periods in front of the two that are read.
+
+| figure | definition |
+|---|---|
+| `offset_mv` | `outp` − `outn` at the end of the zero-input phase, divided by the ideal gain of 2 |
+| `cm_error_mv` | magnitude of (`outp` + `outn`)/2 − `vcm` at the end of the regular phase |
+| `cm_drift_mv` | the common mode at the end of the regular phase minus that at the end of the zero-input phase |
+| `cmfb_shift_mv` | the offset by which the probe run moved the servo (below) |
+
+### Start at the CMFB's steady state
+
+The servo of `mdac` starts the CMFB at its DC relation (`cmfb` = `cmref` + output common mode − `vcm`), which leaves out the charge that the CMFB's switches inject at every transfer. The error converges by (C2/(C1 + C2))² per period, two transfers at C2 = 4·C1, so the reading of `mdac` one period after its start is 7.6 mV below its settled value at tt 27 °C (`mdac` section above), and a replica that is 50 mV off would be read at about half its error (second review, CMFB case).
+
+`mdac_mc` therefore runs twice in one ngspice session, which keeps the sample's mismatch. A probe run of two periods at a 400 ps step starts from the DC relation and reads the state of C2, s = `cmfb` − `cmref` − common mode + `vcm`, at the end of the first three φ1 phases (s0, s1, s2). Each period keeps the ratio r = 0.64 of its distance to the steady state and adds a constant of its own, a = s1 − r·s0 for the first period (D = 0) and b = s2 − r·s1 for the second (D = −1). The pair of periods then settles at (b + r·a)/(1 − r²) at the end of its first φ1. The run that is read starts from the same operating point with the servo moved by that value minus s0, in series with the servo through the source `vshift`, at a 200 ps step. Against a probe at 100 ps and a run at 50 ps, the first reading of sample 2 moved by 0.38 mV and its reading eight periods later by 0.04 mV. The probe takes about half of the time points of a run (303 of 598 for sample 2).
+
+The ratio is that of the capacitor areas (10 µm and 5 µm MIM squares). `doc/benches/mdac_mc_studies.py free` runs the bench without the shift for six pairs of periods on the RC netlist at tt 27 °C. From the second pair on, each change of s over two periods is 0.399 to 0.402 of the one before (r = 0.632 to 0.634), with and without a replica 50 mV off. The first two periods from the operating point change s by less (0.459), which the estimate does not model.
+
+```
+build/venv/bin/python doc/benches/mdac_mc_studies.py free --netlist build/extracted/telescopic_ota.spice
+```
+
+| state of C2 at the end of φ1 (mV), tt 27 °C, RC | start | 1 | 2 | 3 | 4 | 6 | 8 | 10 | 12 periods |
+|---|---|---|---|---|---|---|---|---|---|
+| as drawn | 0.149 | −2.321 | −4.644 | −5.684 | −6.845 | −7.724 | −8.077 | −8.219 | −8.276 |
+| replica gate 50 mV above `cmref` | 0.148 | −22.316 | −37.479 | −46.132 | −52.561 | −58.639 | −61.066 | −62.035 | −62.422 |
+
+### Convergence
+
+The second review asks that the reading equal the settled error within 1 mV for a sample whose replica is about 50 mV off. The kit's mismatch gives no such sample (the replica error of the `ac` bench has a sigma of about 5 mV), so `doc/benches/mdac_mc_studies.py start` runs the bench on a copy of the RC netlist with a source of 50 mV between `cmref` and the gate of the replica. The device is found by its nets (drain `xr`, gate on `cmref`), because the extraction renames devices. Each case runs as it is and with four more pairs of periods in front (`pre` = 4, eight periods longer), at tt 27 °C.
+
+```
+build/venv/bin/python doc/benches/mdac_mc_studies.py start --netlist build/extracted/telescopic_ota.spice
+```
+
+| netlist, tt 27 °C | `pre` | cm_error_mv | offset_mv | cm_drift_mv | cmfb_shift_mv |
+|---|---|---|---|---|---|
+| as drawn | 0 | 31.840 | 0.420 | 0.925 | −8.194 |
+| as drawn | 4 | 32.080 | 0.432 | 0.049 | −8.194 |
+| replica gate 50 mV above `cmref` | 0 | 131.297 | 0.435 | 0.638 | −63.612 |
+| replica gate 50 mV above `cmref` | 4 | 130.962 | 0.422 | 0.513 | −63.612 |
+
+The reading lies 0.34 mV above the run eight periods longer with the replica 50 mV off and 0.24 mV below it as drawn, within 1 mV, which closes the CMFB case of the second review. The first three mismatch samples, run by `signoff sim signoff/telescopic_ota.toml mdac_mc --corner tt --samples 3 --at pre=0,4`, read 0.29, 0.38 and 0.41 mV below their runs eight periods longer (38.978 against 39.269, 23.995 against 24.376 and 24.337 against 24.746 mV). The offset moves by less than 0.02 mV. `cm_drift_mv` does not show the convergence in this bench, because the zero-input phase lies before the state that the probe aims at. Settled, the two phases differ by −0.44 to +0.06 mV.
+
+The replica offset of 50 mV raises the settled common-mode error by 99 mV, twice the offset, and 55 mV of it is the shift that the probe finds beyond the DC relation. The CMFB's switch injection therefore grows with the levels it passes. At 15 mV on the schematic (`mdac` section above) the factor was 1.35.
+
+### Checks
+
+`tests/test_mdac_mc.py` splices the bench's parameters and control section into `tests/cases/mdac_mc/levels.spice`, whose sources hold `cmfb`, `cmref` and the outputs at levels chosen so that s is 0.2, −2 and −4 mV at the three φ1 ends, the common mode 25 and 26.2 mV above `vcm` and the differential output 0.6 mV. The printed shift is −7.1138 mV and the figures 0.3, 26.2 and 1.2 mV, as computed by hand. The tests also read a common mode below `vcm` as its magnitude, and fail a run that ends before the reading or a probe that ends before its second period. Two cases check that the study's replica edit finds exactly one device.
+
+### Results
+
+`signoff run` takes the 40 samples of the specification at tt 27 °C on the RC netlist. `make mc` runs 200 samples with the same seeds for the first 40, through `signoff sim signoff/telescopic_ota.toml mdac_mc --corner tt --samples 200`, and writes `build/mc/mdac_mc_spread.md` and the histograms `build/mc/mdac_mc_histogram.png` with `polesize mc-report`. It took 6 min 26 s on six cores of the machine of `doc/ci_budget.md` (36 min of processor time, 10.9 s a sample with the extraction), at the layout of commit 4cf3ebc, and ends with `signoff`'s status, which is a failure while a row misses. The 40-sample figures below are the first 40 samples of that run. With an earlier form of the deck (a probe at 200 ps and a run at 100 ps), the `.ci/run` of commit c6e2ddd read the same 40 samples as a `make mc` run within 0.013 mV, except sample 18 (7.37 mV against 7.72 mV). The extracted netlists of the two runs differ in the names of net pieces, which `signoff` numbers anew at each extraction.
+
+```
+make mc SAMPLES=200
+build/venv/bin/python -m polesize mc-report build/signoff/telescopic_ota.sim.mdac_mc/spec/mdac_mc --out build/mc \
+    --figure cm_error_mv --figure offset_mv --figure cm_drift_mv --figure cmfb_shift_mv
+```
+
+| figure | samples | mean | sigma | least | greatest | farthest from zero (sample) |
+|---|---|---|---|---|---|---|
+| `cm_error_mv` | 40 | 30.39 | 9.14 | 7.73 | 47.50 | 47.50 (11) |
+| `offset_mv` | 40 | 0.53 | 2.96 | −5.26 | 11.13 | 11.13 (31) |
+| `cm_drift_mv` | 40 | 0.88 | 0.24 | 0.30 | 1.42 | 1.42 (21) |
+| `cmfb_shift_mv` | 40 | −7.39 | 5.24 | −17.13 | 5.52 | −17.13 (11) |
+| `cm_error_mv` | 200 | 31.41 | 7.71 | 7.73 | 52.59 | 52.59 (61) |
+| `offset_mv` | 200 | 0.55 | 2.79 | −6.20 | 11.13 | 11.13 (31) |
+| `cm_drift_mv` | 200 | 0.84 | 0.22 | 0.30 | 1.42 | 1.42 (21) |
+| `cmfb_shift_mv` | 200 | −7.99 | 4.39 | −20.05 | 5.52 | −20.05 (61) |
+
+The row `cm_error_mismatch` (every sample at most 30 mV) fails. 21 of the 40 samples lie above 30 mV, and 118 of the 200. Two causes add up. The circuit as drawn already settles at 32.1 mV (convergence study above), of which the replica gives about 7 mV (`replica_error_mv` of the `ac` bench) and the rest is charge that the CMFB's transmission gates inject onto C1 and C2 at every transfer. Mismatch then spreads the error with a sigma of 7.7 mV. The part of it that the DC relation does not carry, the sample's own injection, shows in `cmfb_shift_mv` with a sigma of 4.4 mV, and the replica's mismatch passes to the output with more than unit gain, as the 50 mV case shows. Smaller CMFB switches or dummy switches, and a replica error held well inside the 20 mV budget, belong to the sizing step. The stretch row `offset_mismatch` (sigma at most 3 mV) is met, with 2.96 mV over the 40 samples and 2.79 mV over 200.
+
+### Cost
+
+One run took 13.6, 15.5 and 11.9 s in three runs on one idle core, one of them above the 15 s budget, and an `mdac` run on the same core took 26.3 s right after (tt 27 °C, sample 2 of the mismatch draw, `signoff`'s own deck). The machine's speed drifts by up to a third within an hour, so the count of work is the steadier measure: a run of `mdac_mc` takes 2321 Newton iterations at 657 time points, against 4024 at 1551 for an `mdac` run, 58 % of its work for half its budget. The run over the budget stands as `polesize:misses:mdac_mc_cost`. Without nodesets the operating point fell back to source stepping (8 s a run), and without those on the four booster outputs to dynamic gmin stepping (2.4 s each of the two times). The residue hold keeps a fixed value, because a step on that floating source made a run about seventy times as long, and `vshift` lies in series with the servo, because a controlled source that read the node of a source of its own made a run about ninety times as long.
 
 ## The `loop` bench
 
@@ -199,3 +289,209 @@ build/venv/bin/python doc/benches/loop_check.py --include build/extracted/telesc
 The main loop is therefore not why the `mdac` step rings. Its crossover, 136 to 228 MHz, lies where the plan expected it, and its margin is 77 to 84°. The ringing belongs to the booster loops inside the cell, which this probe at the outputs does not break.
 
 The bench's operating point on the RC netlist depends on `.option noopiter` and dynamic gmin stepping, and earlier forms of the deck fell back to ngspice's transient start at some points. A failed operating point voids the run.
+
+## The `swing` bench
+
+`benches/swing.spice` measures the small-signal differential gain of the open-loop cell at 21 differential output levels, spread evenly between the most negative and the most positive level that the outputs can reach, and reports the span over which the gain stays within 6 dB of its peak.
+
+### Circuit
+
+Every pin of the cell that the bench moves is held by an `sp` port: `outp` and `outn` at `vcm` ± level/2, `inp` and `inn` at `vcm` ± the input difference/2, and `cmfb`. The output common mode is therefore `vcm` exactly, and each output carries 1 pF to ground, as in the `ac` bench. The CMFB clocks are held as in the `ac` bench.
+
+The level servo is a Newton loop in the control section. At each level it runs `sp` at 1 kHz (with `keepopinfo`), reads the DC currents of the two output ports and the real part of the port admittances, and moves the input difference and `cmfb` until the outputs carry no differential and no common-mode current. That point is the operating point of the open outputs at that level, with the output common mode at `vcm`. The ends are found in the same way with the input overdriven by `vover` = ±0.6 V: the unknowns are then the level and `cmfb`. Each level starts from the two levels before it, extrapolated. A point is taken once the next correction is below 0.5 mV of level, 50 µV of input and 0.2 mV of `cmfb`. Where the gain is below a quarter of the gain at 0 V the input may be 2 mV off, and below a sixteenth any amount, because such a level lies far outside the band. A level that takes more than nine runs stops the run with an error.
+
+The gain at a level comes from the admittances of the last `sp` run there: the outputs and `cmfb` are left open, the input is driven by +½ and −½, and the open voltages are solved from the 3-by-3 admittance system. This is the quantity that `ac.gain_db` reads at 1 kHz, and the 1 pF loads are part of it.
+
+No operating point of the bench has a loop in it, so each one is solved from scratch without a servo. Other forms were run once on copies of the deck that are not kept, at tt 27 °C unless stated:
+
+| form | what was seen |
+|---|---|
+| `.dc` sweep of a level source, servo through 1 GΩ | under `ngbehavior=hsa`, which `signoff` sets, `.dc` solves every point from scratch; one operating point with the servo loops took 1400 iterations and about 7 s on the RC netlist |
+| operating point and `ac` at each level, servo through 1 GΩ | at about 7 s an operating point, 21 levels would take about 150 s on the RC netlist |
+| transient in 1 s steps, servo and outputs held by sources | precise on the schematic, but the run time changed from 5 s to more than 300 s with small changes of the deck, and the RC runs at ss −40 °C did not end |
+| pins held through zero-volt sense sources, or b-sources that read the source currents | single operating points took 1600 to 17000 iterations on the RC netlist, against 20 to 50 with plain sources on the pins |
+| plots of every `sp` run kept | 28 s a run on the RC netlist at tt 27 °C, against 16 s with each run's plots destroyed |
+
+### Figures
+
+| figure | definition |
+|---|---|
+| `swing_vpp` | `swing_high_v` − `swing_low_v` |
+| `swing_low_v`, `swing_high_v` | edges of the band in which the gain is at least half the peak gain. From the peak level outwards, each edge lies between the first level below half the peak and the last level above it, interpolated linearly in gain (V/V) |
+| `swing_peak_db` | the largest gain of the 21 levels |
+| `swing_end_low_v`, `swing_end_high_v` | the ends: the levels at which the outputs carry no current with the input overdriven by −0.6 V and +0.6 V |
+
+The run log also lists each level with its gain and the input difference at which it was taken. A run in which the gain stays within 6 dB of its peak up to an end fails.
+
+### Checks
+
+`tests/test_swing.py` runs the bench with `tests/cases/swing/ideal_amplifier.spice` in place of the cell: each output takes gm·vid/2 less h(vod), so the gain is gm/(2·h′(vod)), a0 = 1000 near 0 V, a0·ratio from the knee to the clip and a0/1000 beyond, with the knee and the clip set for each side. The ends follow from gm·vover/2 = h(vod).
+
+| case | by hand (V) | bench (V) |
+|---|---|---|
+| ratio 0.7, knee 0.5 V, clip 0.62 V | ends ±1.219329, edges ±0.644552, 1.289104 Vpp | ±1.219330, ±0.644549 / +0.644558, 1.289107 Vpp |
+| ratio 0.51, level 15 just inside the band | edges ±0.612028, 1.224056 Vpp | ±0.612031, 1.224062 Vpp |
+| ratio 0.49, level 15 just outside | edges ±0.607237, 1.214474 Vpp | ±0.607237 / +0.607238, 1.214475 Vpp |
+| knee 0.3 V and clip 0.42 V above zero | ends −1.219329 and +1.019529, edges −0.579701 and +0.379901 | −1.219320 and +1.019525, −0.579699 and +0.379901 |
+| the same below zero | ends −1.019529 and +1.219329, edges −0.379901 and +0.579701 | −1.019530 and +1.219334, −0.379902 and +0.579704 |
+| outputs that carry a fixed current | fails | fails: no operating point with the outputs at rest |
+| a garbled expression in the amplifier | fails | fails with an ngspice error |
+
+On the schematic at tt 27 °C the 21 gains agree within 0.03 dB with a reference deck that holds the outputs with sources, sets the input and `cmfb` by servos through 1 GΩ and reads `sp` at each level. That reference at 10 mV steps near the edges puts the band at 1.3822 Vpp, against 1.3792 Vpp from the 21 levels. On the schematic at ff 125 °C it puts the upper edge at 0.5123 V and the bench at 0.5104 V, so the interpolation between levels reads the swing about 4 mV low at the worst point. The reference was run once and is not kept.
+
+### Hand check
+
+At rest the boosters hold the cascode sources `xp` and `xn`. The output that rises takes its PMOS cascode MPC out of saturation when it reaches `xp` − |V_DSAT|, and the output that falls takes its NMOS cascode MNC out when it reaches `xn` + V_DSAT. With the outputs at the common mode ± level/2, the upper edge is the smaller of 2(`xp` − |V_DSAT,MPC| − CM) and 2(CM − `xn` − V_DSAT,MNC). `doc/benches/swing_check.py` runs the bench and `doc/benches/swing_check.spice` on the schematic at ff 125 °C, reads the operating point at rest with the device probes, computes both limits on each side, and also reads the gain at the last level inside the upper edge with the open-loop circuit of `benches/ac.spice`:
+
+```
+build/venv/bin/python doc/benches/swing_check.py --corner ff --temp 125
+```
+
+| quantity, schematic, ff 125 °C | value |
+|---|---|
+| `xp2`, \|V_DSAT\| of MPC2 | 1.4341 V, 0.1595 V |
+| `xn1`, V_DSAT of MNC1 | 0.5613 V, 0.1199 V |
+| output common mode at rest | 1.0011 V |
+| MPC2 leaves saturation at | +0.5469 V |
+| MNC1 leaves saturation at | +0.6398 V |
+| swing by hand, MPC binding on both sides | 1.0939 Vpp |
+| bench edges, swing | ±0.5104 V, 1.0207 Vpp |
+| gain at +0.4733 V, bench and `ac` | 73.174 dB, 73.155 dB |
+
+The PMOS cascode binds, as `doc/first_cut.md` expects, and the hand figure matches its estimate of 1.10 Vpp. The bench edge, however, lies 37 mV inside the level at which MPC2 reaches V_SD = V_DSAT: with `xp2` held at its rest level, MPC2 still has about 18 mV above V_DSAT where the gain is down by 6 dB. The gain falls as the cascode approaches the edge of saturation, not only beyond it, so the hand estimate is an upper bound of the 6 dB swing rather than the lower estimate that `doc/first_cut.md` takes it for.
+
+### Results
+
+`signoff sim signoff/telescopic_ota.toml swing` on the RC netlist of the layout at commit 3f3f7b9. The row `output_swing` (at least 1.0 Vpp) is met at the nine points, with 1% margin at ff 125 °C.
+
+| point | swing_vpp | swing_low_v | swing_high_v | swing_peak_db | ends (V) |
+|---|---|---|---|---|---|
+| tt −40 °C | 1.6100 | −0.8048 | 0.8053 | 84.83 | −1.5810, 1.5809 |
+| tt 27 °C | 1.3592 | −0.6794 | 0.6798 | 84.12 | −1.5785, 1.5784 |
+| tt 125 °C | 1.0306 | −0.5151 | 0.5155 | 82.25 | −1.5746, 1.5746 |
+| ss −40 °C | 1.5203 | −0.7598 | 0.7605 | 87.20 | −1.5809, 1.5808 |
+| ss 27 °C | 1.3054 | −0.6524 | 0.6530 | 87.19 | −1.5784, 1.5784 |
+| ss 125 °C | 1.0301 | −0.5148 | 0.5153 | 85.79 | −1.5749, 1.5748 |
+| ff −40 °C | 1.6705 | −0.8351 | 0.8354 | 80.81 | −1.5811, 1.5809 |
+| ff 27 °C | 1.4004 | −0.7000 | 0.7004 | 79.92 | −1.5784, 1.5784 |
+| ff 125 °C | 1.0103 | −0.5049 | 0.5054 | 77.52 | −1.5745, 1.5744 |
+
+The swing depends on temperature far more than on the process corner: 1.52 to 1.67 Vpp at −40 °C, 1.31 to 1.40 Vpp at 27 °C and 1.01 to 1.03 Vpp at 125 °C. The two edges lie within 0.7 mV of each other at every point. At ff 125 °C the gain falls from 72.9 dB at +0.472 V to 62.2 dB at +0.630 V, against a peak of 77.5 dB.
+
+### Cost
+
+A run takes 32 to 35 `sp` runs. On one core with `taskset`, `polesize deck benches/swing.spice --include build/extracted/telescopic_ota.spice` took 17.9 to 23.4 s in five runs at ss −40 °C, the point with the most iterations (4214), and 16.3 and 19.9 s at tt −40 °C (3754 iterations), or 25.7 s while another run held the next core. The spread follows the load of the other work on the machine. Reading the kit and the netlist takes 4.6 to 6.7 s of it. The 25 s budget is kept at the slowest point in most runs, with little margin, and the run above it stands as `polesize:misses:swing_cost`. The nine points of `signoff sim` took 81 s on two cores.
+
+## The `noise` bench
+
+### Circuit
+
+The cell runs open loop in the circuit of the `ac` bench: 1 GΩ from each output to the opposite input for the DC level, a slow servo on `cmfb` through 1 GΩ, 1 pF on each output and the CMFB clocks held. One source `vsig` drives both inputs, through ideal controlled sources of gain +½ and −½ and 1 F coupling capacitors, so the input-referred noise is per volt of differential input. The noise analysis of ngspice takes `v(outp,outn)` against `vsig` from 1 kHz to 10 MHz at 10 points per decade.
+
+The three testbench resistors are noiseless (`noisy=0`), so only the devices and wiring of the cell count. With the three resistors noisy, the figures agree to six digits (schematic, tt 27 °C).
+
+### Operating point
+
+ngspice 45 runs no noise analysis with KLU, and Sparse 1.3 factors the RC netlist about nine times slower (17 ms against 1.8 ms per Newton iteration at ff −40 °C). Without nodesets the operating point needed gmin stepping already at tt 27 °C (1458 iterations, 37 s a run). The deck therefore sets nodesets at the schematic's tt 27 °C levels on the inputs and outputs (`vcm`), on `cmfb` (0.64 V) and on the four booster outputs `gn1`, `gn2` (1.24 V) and `gp1`, `gp2` (0.39 V). Newton then converges directly at all nine points, in 15 to 30 iterations on the RC netlist. Nodesets on the inputs, outputs and `cmfb` alone, or on 33 internal nodes, still left ss −40 °C in gmin stepping, and the set without `cmfb` left ff −40 °C in it (1558 to 1802 iterations, 34 to 46 s a run). These comparisons were run once on copies of the deck that are not kept.
+
+When gmin and source stepping both fail, ngspice takes the end of a transient as the operating point and reports it only in a note. With the 1 F coupling capacitors that end is not a DC solution (a copy of an earlier form of the deck with both steppings disabled read 473 nV/rtHz at ff −40 °C). The bench therefore also prints the differential gain of the same run, which must match `gain_db` of the `ac` bench. At tt it does so within 0.002 dB at −40, 27 and 125 °C.
+
+### Figures
+
+| figure | definition |
+|---|---|
+| `input_nv_rthz` | input-referred noise density at 10 MHz, nV/rtHz, per volt of differential input |
+| `input_1khz_nv_rthz` | the same at 1 kHz |
+| `gain_1khz_db` | `onoise` over `inoise` at 1 kHz, the differential gain from `vsig` to `v(outp,outn)` |
+
+`meas` takes no noise plot, so each figure is read at its own point of the sweep. A sweep without that point divides by zero, and the run fails.
+
+### Checks
+
+`tests/test_noise.py` splices the bench's five input sources and its control section into `tests/cases/noise/ideal_gain.spice`, an ideal differential stage with v(outp,outn) = gain·(v(inp) − v(inn)) made of noiseless controlled sources. A noisy resistor `rin` in series with `inp` appears at the input with its own density at any gain, and a noisy resistor `rout` in series with `outp` appears divided by the differential gain. A referral per side, or a source that drove one input only, would read twice the density and 6 dB less gain.
+
+| case | by hand (nV/rtHz) | `input_nv_rthz` | `input_1khz_nv_rthz` | `gain_1khz_db` |
+|---|---|---|---|---|
+| gain 100, `rin` = 1 kΩ | √(4kT·1 kΩ) = 4.07137 | 4.071372 | 4.071372 | 40.000 |
+| gain 10, `rin` = 4 kΩ | 8.14274 | 8.142743 | 8.142743 | 20.000 |
+| gain 10, `rout` = 1 kΩ | 0.407137 | 0.4071372 | 0.4071372 | 20.000 |
+| gain 40, `rout` = 1 kΩ | 0.101784 | 0.1017844 | 0.1017844 | 32.041 |
+
+The tests also run a sweep that stops at 9 MHz, which must fail, and cover the hand check below: its tolerance just inside and just outside in both directions, a missing or garbled raw file, a spectrum without a point at 10 MHz, noise sources that do not add up to the total, and a run that printed no device figures. The 19 tests take about 5 s, most of it one run of the hand check on the schematic.
+
+### Hand check
+
+At 10 MHz the noise of the input pair is not white. On the schematic at tt 27 °C the flicker noise of the kit's devices is 68.9 % of the noise power, 7.82 nV/rtHz against 5.25 nV/rtHz of thermal noise. The total falls by 0.35 decades per decade between 1 and 10 MHz, and with the flicker exponent of the kit's nfet (EF = 0.84) flicker would equal thermal noise only at about 26 MHz. The hand check therefore compares the thermal part, which `doc/benches/noise_check.py` sums from ngspice's noise contribution of every device (all sources other than `1overf`), with a hand figure.
+
+The kit gives no constant γ. Its nfet_01v8 and pfet_01v8 use BSIM4 `tnoimod = 1`, whose drain noise is 4kT·[(RNOIA·(gm + gmbs) + gds)² − RNOIB²·(gm + gmbs + gds)²]·Vdseff/Id, with RNOIA = 0.94 and RNOIB = 0.26 in every nfet bin and 0.69 and 0.34 in every pfet bin. The hand figure uses γ = that density over 4kT·gm at each device's operating point on the schematic, from the probes `@m.xdut.xmni1.msky130_fd_pr__nfet_01v8[gm]` (and `[gmbs]`, `[gds]`, `[id]`, `[vdsat]`), with Vdseff taken as `vdsat`. The velocity-saturation terms (TNOIA, TNOIB) are left out, because Vgsteff is small against EsatL at these overdrives. The share of each device obtained this way lies 1.6 to 3.8 % above ngspice's own contribution of that device, which fits Vdseff lying slightly below `vdsat`.
+
+Four devices per side carry noise current straight into the signal path: the input device `XMNI1`, the load `XMP1`, and the two current sources that feed the level shifters of the boosters, `XMBN1F` into the source of the NMOS cascode through `XMBN1S` and `XMBP1F` out of the source of the PMOS cascode through `XMBP1S`. The booster holds the shifter's other end, so a feed's noise current also moves the cascode source by i/(gm + gmbs) of the shifter, and gds of the device below adds gds/(gm + gmbs) of the shifter to the transfer. With the differential gain gm1·Rout and one noise current on each side,
+
+v² = Σ over both sides of 4kT·(γ·gm of `XMNI` + γ·gm of `XMP` + γ·gm·t² of `XMBNF` + γ·gm·t² of `XMBPF`) / gm1²
+
+| device (side 1, side 2 equal) | gm (mS) | γ | transfer t | share (nV/rtHz) |
+|---|---|---|---|---|
+| `XMNI1` | 3.628 | 1.543 | 1 | 2.655 |
+| `XMP1` | 2.190 | 1.045 | 1 | 1.698 |
+| `XMBN1F` | 0.355 | 0.976 | 1.697 | 1.121 |
+| `XMBP1F` | 0.449 | 1.918 | 1.110 | 1.156 |
+
+The cascodes add nothing worth counting, because the booster holds each cascode's source, so the cascode's own noise current has no path to the output. ngspice gives the four cascodes together 0.02 nV/rtHz. The noise of the booster amplifiers appears at the cascode gates and reaches the output only through the conductance at the cascode source. ngspice gives all their other devices together 1.98 nV/rtHz, 14 % of the thermal power, which the hand figure leaves out.
+
+| tt 27 °C, schematic | nV/rtHz |
+|---|---|
+| bench, `input_nv_rthz` | 9.421 |
+| bench, thermal part | 5.250 |
+| bench, flicker part | 7.823 |
+| hand, thermal | 5.005 |
+| hand against bench, thermal | −4.7 % |
+
+The check fails unless the two thermal figures agree within ±30 %. A missing factor of 2 in the noise power on either side of the comparison, as from counting one side only, would put them 33 % or 35 % apart.
+
+```
+build/venv/bin/python doc/benches/noise_check.py
+```
+
+### Results
+
+`signoff sim signoff/telescopic_ota.toml noise` runs the row `input_noise` at tt, ss and ff at 27 °C, since the row lists no temperatures. For the record the nine points were run with `--at temp=-40,27,125`, on the RC netlist of the layout at commit 4cf3ebc and with `--schematic`. The run times are single runs of `polesize deck` with `taskset` on one core each, two runs at a time.
+
+```
+taskset -c 6,7 signoff sim signoff/telescopic_ota.toml noise --at temp=-40,27,125
+taskset -c 6,7 signoff sim signoff/telescopic_ota.toml noise --schematic --at temp=-40,27,125
+```
+
+| point | input_nv_rthz | input_1khz_nv_rthz | gain_1khz_db | schematic input_nv_rthz | run time (s) |
+|---|---|---|---|---|---|
+| tt −40 °C | 9.553 | 353.16 | 84.801 | 8.443 | 6.7 |
+| tt 27 °C | 10.682 | 378.01 | 84.087 | 9.421 | 7.0 |
+| tt 125 °C | 11.772 | 385.81 | 82.190 | 10.289 | 7.3 |
+| ss −40 °C | 9.361 | 341.27 | 87.165 | 8.243 | 6.6 |
+| ss 27 °C | 10.190 | 352.89 | 87.140 | 8.907 | 7.1 |
+| ss 125 °C | 11.230 | 357.96 | 85.713 | 9.710 | 6.4 |
+| ff −40 °C | 9.939 | 373.43 | 80.794 | 8.843 | 6.7 |
+| ff 27 °C | 11.098 | 395.01 | 79.894 | 9.835 | 6.0 |
+| ff 125 °C | 12.583 | 413.43 | 77.479 | 11.114 | 7.8 |
+
+The stretch row `input_noise` (at most 10 nV/rtHz) is missed at the three points that `signoff` runs, 10.19 to 11.10 nV/rtHz, and of the nine points it is met only at −40 °C. On the schematic it is met at seven points and missed at tt and ff 125 °C.
+
+The RC netlist adds 1.3 nV/rtHz at tt 27 °C. Its extraction puts about 2 to 4 kΩ of wiring between each input pin and the gates of its four fingers (`Rw0` to `Rw8` on `inn`, `Rw9` to `Rw15` on `inp`), and the thermal noise of these resistors is 4.85 nV/rtHz at the input. The devices give 5.38 nV/rtHz of thermal and 7.85 nV/rtHz of flicker noise, much as on the schematic. Where the extraction lumps a distributed gate resistance into one resistor it overstates its noise, so this share is an upper bound. Lower gate-wiring resistance (more gate contacts or shorter fingers) would reduce it.
+
+```
+build/venv/bin/python doc/benches/noise_check.py --include build/extracted/telescopic_ota.spice
+```
+
+| tt 27 °C, RC netlist | nV/rtHz |
+|---|---|
+| `input_nv_rthz` | 10.68 |
+| thermal, wiring included | 7.25 |
+| wiring | 4.85 |
+| flicker | 7.85 |
+
+### Cost
+
+One run on one core took 6.0 to 7.8 s at the nine points, within the 15 s budget, and 6.1 s at tt 27 °C when run alone. About 5 s of it is reading the kit and the netlist.
+
+```
+taskset -c 6 build/venv/bin/python -m polesize deck benches/noise.spice --include build/extracted/telescopic_ota.spice --corner tt --temp 27 --folder build/studies/noise_tt27
+```

@@ -44,6 +44,11 @@ Each run of a bench has a budget on one core. The times below are single runs of
 | `ac` | 15 s | 10.6 s at tt 27 °C | one |
 | `mdac` | 30 s | 22.9 s at tt 27 °C, 26.5 s at ss 125 °C, 27.5 s at tt −40 °C | three |
 | `loop` | 15 s | 10.4 to 13.7 s, slowest ss 27 °C | nine |
+| `swing` | 25 s | 17.9 to 23.4 s at ss −40 °C in five runs, 16.3 and 19.9 s at tt −40 °C, 25.7 s once with another run on the next core | two |
+| `noise` | 15 s | 6.0 to 7.8 s, slowest ff 125 °C | nine |
+| `mdac_mc` | 15 s | 13.6, 15.5 and 11.9 s at tt 27 °C, sample 2 | one, three times |
+
+The `mdac_mc` runs are reruns of `signoff`'s own deck with `ngspice -b` under `taskset` on an idle core, because `polesize deck` reads the kit through the whole `sky130.lib.spice` and took 20 to 28 s for an earlier form of the deck. An `mdac` run on the same core took 26.3 s right after them, against 22.9 s at step 5, and 15.0 to 17.2 s an hour earlier, so the speed of the machine drifts by up to a third. The count of work is steadier: an `mdac_mc` run takes 2321 Newton iterations at 657 time points (the probe and the run read together), an `mdac` run 4024 at 1551. One of the three runs exceeds the 15 s budget, which stands as `polesize:misses:mdac_mc_cost`.
 
 An `mdac` run simulates 70 ns, so its transient costs about 0.25 s per simulated nanosecond on the RC netlist. Two more clock periods in front of the measured phase cost 16 s at tt 27 °C (40 s in all), which is why the bench reads its common mode one period after its start (`doc/benches.md`). The closed-loop step probe of the layout step costs 0.31 s per ns at its slowest point (`doc/layout.md`), and that miss stays listed as `polesize:misses:step_cost`, because the probe is still the layout's own measure.
 
