@@ -1,11 +1,10 @@
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
 from polesize import spice
-from splice import control_section, splice
+from decks import control_section, load_script, splice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/mdac_mc.spice"
@@ -15,10 +14,7 @@ CONTROL_MARK = "* control section of benches/mdac_mc.spice\n"
 
 
 def load_studies():
-    spec = importlib.util.spec_from_file_location("mdac_mc_studies", ROOT / "doc/benches/mdac_mc_studies.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("mdac_mc_studies")
 
 
 def spliced(bench, **params):

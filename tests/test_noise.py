@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 from pathlib import Path
@@ -7,7 +6,7 @@ import numpy as np
 import pytest
 
 from polesize import spice
-from splice import control_section, splice
+from decks import control_section, load_script, splice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/noise.spice"
@@ -20,10 +19,7 @@ KT4 = 4 * 1.38064852e-23 * 300.15
 
 
 def load_check():
-    spec = importlib.util.spec_from_file_location("noise_check", ROOT / "doc/benches/noise_check.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("noise_check")
 
 
 def referral_parts(bench):

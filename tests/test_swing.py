@@ -1,10 +1,10 @@
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
 from polesize import spice
+from decks import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/swing.spice"
@@ -13,10 +13,7 @@ INCLUDE = ".include ../netlist/telescopic_ota.spice\n"
 
 
 def load_check():
-    spec = importlib.util.spec_from_file_location("swing_check", ROOT / "doc/benches/swing_check.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("swing_check")
 
 
 def bench_deck(case, bench=None, **params):

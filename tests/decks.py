@@ -1,7 +1,18 @@
-"""Case decks of tests/cases with parts of a bench put in at their marks."""
+"""Case decks of tests/cases with parts of a bench put in at their marks, and the scripts under doc/benches."""
 
+import importlib.util
 import re
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_script(name):
+    """The module doc/benches/NAME.py."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "doc/benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def control_section(bench):
