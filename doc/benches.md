@@ -184,7 +184,7 @@ build/venv/bin/python doc/benches/mdac_mc_studies.py free --netlist build/extrac
 
 ### Convergence
 
-The second review asks that the reading equal the settled error within 1 mV for a sample whose replica is about 50 mV off. The kit's mismatch gives no such sample (the replica error of the `ac` bench has a sigma of about 5 mV), so `doc/benches/mdac_mc_studies.py start` runs the bench on a copy of the RC netlist with a source of 50 mV between `cmref` and the gate of the replica. The device is found by its nets (drain `xr`, gate on `cmref`), because the extraction renames devices. Each case runs as it is and with four more pairs of periods in front (`pre` = 4, eight periods longer), at tt 27 °C.
+The second review asks that the reading equal the settled error within 1 mV for a sample whose replica is about 50 mV off. The kit's mismatch gives no such sample (the replica error of the `ac` bench lies between −4.9 and 15.2 mV over the 40 samples at tt 27 °C, with a sigma of 4.6 mV, from `signoff sim signoff/telescopic_ota.toml ac --corner tt --samples 40`), so `doc/benches/mdac_mc_studies.py start` runs the bench on a copy of the RC netlist with a source of 50 mV between `cmref` and the gate of the replica. The device is found by its nets (drain `xr`, gate on `cmref`), because the extraction renames devices. Each case runs as it is and with four more pairs of periods in front (`pre` = 4, eight periods longer), at tt 27 °C.
 
 ```
 build/venv/bin/python doc/benches/mdac_mc_studies.py start --netlist build/extracted/telescopic_ota.spice
