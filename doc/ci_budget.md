@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit 24041e5, at step 5 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
+CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit 8fe858a, at step 6 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
 
 ## Whole run
 
@@ -15,25 +15,25 @@ HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 | step | measured on 2 cores | plan's estimate |
 |---|---|---|
-| virtual environment and pip install, with NumPy, sympy and matplotlib | 28 s | 3 min |
-| unit tests, 552 cases (the lookup against direct ngspice runs, the layout redraw with its extraction, the guard-ring check on altered copies of the layout, the step probe and the `mdac` post script against NumPy, the `loop` bench and its check on the schematic, the second-review cases and the model checks among them) | 77 s | 2 min |
-| views written again: netlists, the tt 27 °C gm/ID table, its charts, the model charts, the layout and its picture | 33 s | 3 min, with tables, sizing, netlists and layout |
-| guard-ring check | 0.4 s | |
+| virtual environment and pip install, with NumPy, sympy and matplotlib | 27 s | 3 min |
+| unit tests, 608 cases (the lookup against direct ngspice runs, the layout redraw with its extraction, the guard-ring check on altered copies of the layout, the step probe and the `mdac` post script against NumPy, the `loop`, `noise`, `swing` and `mdac_mc` benches on their hand cases, the loop and noise checks on the schematic, the second-review cases and the model checks among them) | 89 s | 2 min |
+| views written again: netlists, the tt 27 °C gm/ID table, its charts, the model charts, the layout and its picture | 28 s | 3 min, with tables, sizing, netlists and layout |
+| guard-ring check | 0.3 s | |
 | `signoff run`: rebuilt, thirteen views | 0 s | |
-| `signoff run`: drc | 8 s | 6 min, for drc, lvs and extraction |
-| `signoff run`: lvs | 4 s | |
-| `signoff run`: pex | 14 s | |
-| `signoff run`: lef | 1 s | |
-| `signoff run`: spec, the `ac`, `mdac` and `loop` benches at nine PVT points each | 163 s | 10 min, for the binding and stretch rows |
-| `signoff run`: faults, two planted and four without a patch yet | 12 s | 20 min, for eight entries |
-| `signoff run` as a whole | 176 s | |
-| `.ci/run` as a whole | 5 min 14 s | 54 min |
+| `signoff run`: drc | 9 s | 6 min, for drc, lvs and extraction |
+| `signoff run`: lvs | 3 s | |
+| `signoff run`: pex | 9 s | |
+| `signoff run`: lef | 0 s | |
+| `signoff run`: spec, the `ac`, `mdac`, `loop` and `swing` benches at nine PVT points each, `noise` at three and `mdac_mc` with 40 samples | 411 s | 10 min, for the binding and stretch rows, and 5 min for the 40 samples |
+| `signoff run`: faults, two planted and four without a patch yet | 15 s | 20 min, for eight entries |
+| `signoff run` as a whole | 426 s | |
+| `.ci/run` as a whole | 9 min 31 s | 54 min |
 
-The `mdac` and `loop` benches of step 5 added about 100 s to the spec check (63 s for the `ac` bench alone at step 4) and 9 unit tests of the loop probe plus 26 of the post script. `make signoff` on a second fresh clone with an empty HOME, held to two other cores at the same time, took 3 min 27 s and ended SIGNOFF FAIL, because its `rebuilt` entries name files that only `make rebuilt` writes.
+The `swing`, `noise` and `mdac_mc` benches of step 6 added 248 s to the spec check (163 s at step 5), and 56 unit tests. `make signoff` on a second fresh clone with an empty HOME, held to two other cores at the same time, took 7 min 49 s and ended SIGNOFF FAIL, because its `rebuilt` entries name files that only `make rebuilt` writes.
 
-At step 4 (commit f1a88b2) the whole run took 4 min 22 s, with 83 s for `signoff run`, and at step 3 (commit 1aeba02) 4 min 4 s.
+At step 5 (commit 24041e5) the whole run took 5 min 14 s, with 176 s for `signoff run`. At step 4 (commit f1a88b2) the whole run took 4 min 22 s, with 83 s for `signoff run`, and at step 3 (commit 1aeba02) 4 min 4 s.
 
-Not run yet, so not measured: sizing, CACE and the ratio table, mismatch (`mdac_mc`), the `swing`, `noise` and `booster` benches, and the four booster faults, which fail at once for want of their patches.
+Not run yet, so not measured: sizing, CACE and the ratio table, the `booster` bench, and the four booster faults, which fail at once for want of their patches.
 
 ## Bench runs on one core
 
@@ -80,3 +80,5 @@ At step 3 ngspice's own start failed on the first cut's extracted netlist at two
 ## Risks for the next steps
 
 The step probe's cost varied by up to half between runs of the same deck on this machine, so an `mdac` run at 25 s leaves little room within 30 s, and four fault entries rerun it at nine points. Its deck must keep the 50 ps maximum step and the short save list of the plan.
+
+The `swing` and `mdac_mc` runs sit close to their budgets, and each has overrun once (`polesize:misses:swing_cost`, `polesize:misses:mdac_mc_cost`). A resize that adds fingers on a supply net raises both in proportion, so their counts of Newton iterations are worth recording with every resize. The 40 samples of `mdac_mc` are the largest single item of the spec check, about 40 runs of 11 to 15 s on two cores.
