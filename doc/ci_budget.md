@@ -81,4 +81,4 @@ At step 3 ngspice's own start failed on the first cut's extracted netlist at two
 
 The step probe's cost varied by up to half between runs of the same deck on this machine, so an `mdac` run at 25 s leaves little room within 30 s, and four fault entries rerun it at nine points. Its deck must keep the 50 ps maximum step and the short save list of the plan.
 
-The `swing` and `mdac_mc` runs sit close to their budgets, and each has overrun once (`polesize:misses:swing_cost`, `polesize:misses:mdac_mc_cost`). A resize that adds fingers on a supply net raises both in proportion, so their counts of Newton iterations are worth recording with every resize. The 40 samples of `mdac_mc` are the largest single item of the spec check, about 40 runs of 11 to 15 s on two cores.
+The `swing` and `mdac_mc` runs sit close to their budgets, and each has overrun once (`polesize:misses:swing_cost`, `polesize:misses:mdac_mc_cost`). A resize that adds fingers on a supply net raises both by the growth of the RC netlist, so their counts of Newton iterations are worth recording with every resize. The 40 samples of `mdac_mc` are the largest single item of the spec check, about 40 runs of 11 to 15 s on two cores.
