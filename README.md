@@ -6,16 +6,24 @@ At this stage the OTA's sizes come from the first-cut calculation of `doc/first_
 
 ## Set-up
 
-The project needs a machine with Python 3.11, ngspice 45, Magic 8.3, netgen, KLayout with a Python that imports its `klayout` module named by `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command on the PATH. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs a machine with Python 3.11, ngspice 45, Magic 8.3, netgen, KLayout with a Python that imports its `klayout` module named by `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command on the PATH. A target that needs the PDK or KLayout stops with one line naming `PDK_ROOT` or `PYTHON_EXE` when the variable is unset or wrong.
 
 Two commands serve on a fresh machine. Each creates the virtual environment under `build/venv` on first use.
 
 | command | what it does |
 |---|---|
-| `make signoff` | reads and checks the default stage specification `specs/first_stage.toml`, writes the netlist of its block from `design/telescopic_ota/sizes.toml`, draws the layout and runs `signoff run signoff/telescopic_ota.toml` |
-| `make check` | runs the unit tests, writes the generated views again under `build/rebuilt`, draws the layout from the committed views, checks its guard rings, runs `signoff run` whole and prints `signoff/pending` |
+| `make signoff` | reads and checks the default stage specification `specs/first_stage.toml`, writes the generated views again under `build/rebuilt`, draws the layout from the committed views, checks its guard rings, runs `signoff run signoff/telescopic_ota.toml` and prints `signoff/pending` |
+| `make check` | runs the unit tests and then `make signoff` |
 
 CI runs `.ci/run`, which installs the Debian packages that are missing and then runs `make check`.
+
+## Results
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, with its reason, so `make signoff` exits 0 while the design is not finished. `SIGNOFF FAIL` names an item that failed and is not listed, and exits 1.
+
+Each run writes its results to `build/signoff/telescopic_ota/`. The table of every bench figure at every corner, temperature and sample, beside its limit, is `spec/table.md`, and `report.json` holds the verdict, the figures and every check with its items. The logs of each tool lie beside them.
+
+The `lock` check compares the locked files of the specification with the locked copy kept beside the project (`../shared/lock`). In a clone without that folder it prints `N/A lock`, which means that the comparison had nothing to compare and judged nothing, and the verdict does not count it against the run.
 
 Other targets serve while designing.
 
@@ -26,7 +34,7 @@ Other targets serve while designing.
 | `make plots` | draws the gm/ID charts of tt 27 °C, the model charts (INL against DC gain, settling time against tail current) and the layout picture into `doc/figures` |
 | `make rings` | checks that every device group of the layout lies in a closed, contacted guard ring of its type (KLayout, through `$PYTHON_EXE`) |
 | `make mc SAMPLES=200` | runs the `mdac_mc` bench with that many mismatch samples over every core, writes the spread of `cm_error_mv` and `offset_mv` with their histograms into `build/mc`, and ends with `signoff`'s status |
-| `make step CORNER=ss TEMP=125` | extracts the layout and runs the closed-loop step probe on `signoff`'s RC netlist on one core |
+| `make step CORNER=ss TEMP=125 CORE=3` | extracts the layout and runs the closed-loop step probe on `signoff`'s RC netlist on one core (core 0 unless `CORE` names another), then prints `settle_ns` beside the 8 ns settling limit, and `overshoot_mv` |
 | `make spec` | prints the stage and the limit rows of `specs/first_stage.toml` as read, or the field at fault |
 
 ## Files

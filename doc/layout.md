@@ -59,9 +59,11 @@ Two devices of equal and even finger count are placed as A (n/2), B (n), A (n/2)
 `doc/layout/step.spice` is the step probe of the plan: Cs = Cf = 1 pF and CL = 0.5 pF per side, ideal, with no switches, and the CMFB clocks held with one C1 set on the outputs. Its 1 GΩ feedback paths set the DC levels and start the outputs at −0.5 V differential, and at 1 ns both driven plates move by 0.5 V, so the output steps to +0.5 V. It prints `settle_ns`, the time from the step to the last instant at which the differential output is more than 1 mV from its value at 31 ns, and `overshoot_mv`, the peak above that value. The maximum time step is 50 ps, as in the `mdac` bench. The DC paths are resistors and not 1 GH inductors, because KLU stops at the first time step with the inductors in this loop. `tests/test_waveform.py` recomputes both figures from the deck's raw file in NumPy (`polesize.waveform`) and holds them within 0.1 ns and 1 mV of `.meas`.
 
 ```
-make step CORNER=ss TEMP=125          # extracts, then runs the deck on core 0
-build/venv/bin/python -m polesize deck doc/layout/step.spice --include netlist/telescopic_ota.spice --corner tt --temp 27
+make step CORNER=ss TEMP=125 CORE=0   # extracts, then runs the deck on one core
+build/venv/bin/python -m polesize step --include netlist/telescopic_ota.spice --corner tt --temp 27
 ```
+
+`polesize step` prints one line, such as `tt 27 C: settle_ns 7.94 ns against the settling limit of 8 ns (within), overshoot_mv 68.3 mV` for the schematic. The limit is read from the specification's settling row. `polesize deck doc/layout/step.spice` prints every figure of the deck instead.
 
 On the schematic the step settles in 7.94 ns at tt 27 °C. On the RC netlist the first cut and this layout give, with the same deck (the first cut at its own bias of 10 uA):
 
