@@ -14,25 +14,72 @@ def _netlist(arguments):
     except sizes.SizesError as error:
         print(f"polesize netlist: {error}", file=sys.stderr)
         return 1
-    for path in netlist.write(design, arguments.spice, arguments.tcl):
+    try:
+        written = netlist.write(design, arguments.spice, arguments.tcl)
+    except netlist.NetlistError as error:
+        print(f"polesize netlist: {error}", file=sys.stderr)
+        return 1
+    for path in written:
         print(f"wrote {path}")
     return 0
 
 
-def _deck(arguments):
+def _run_deck(arguments, command):
+    """Figures printed by the deck, or None after a one-line error."""
+    try:
+        stage = spec.read(arguments.spec)
+    except spec.SpecError as error:
+        print(f"polesize {command}: {error}", file=sys.stderr)
+        return None
+    low, high = min(stage.temperatures), max(stage.temperatures)
+    if not low <= arguments.temp <= high:
+        print(f"polesize {command}: --temp {arguments.temp:g} C is outside {low:g} to {high:g} C, the temperatures "
+              f"of {arguments.spec}", file=sys.stderr)
+        return None
+
     try:
         text = arguments.deck.read_text()
         folder = arguments.folder or f"build/decks/{arguments.deck.stem}_{arguments.corner}_{arguments.temp:g}"
         output = spice.run(spice.deck(text, arguments.corner, arguments.temp, arguments.include), folder)
     except (OSError, spice.SpiceError) as error:
-        print(f"polesize deck: {error}", file=sys.stderr)
-        return 1
+        print(f"polesize {command}: {error}", file=sys.stderr)
+        return None
     found = spice.values(output)
     if not found:
-        print(f"polesize deck: {arguments.deck} printed no 'name = number' line", file=sys.stderr)
+        print(f"polesize {command}: {arguments.deck} printed no 'name = number' line", file=sys.stderr)
+        return None
+    return stage, found
+
+
+def _deck(arguments):
+    ran = _run_deck(arguments, "deck")
+    if ran is None:
         return 1
-    for name, value in found.items():
+    for name, value in ran[1].items():
         print(f"{name} = {value:.6g}")
+    return 0
+
+
+def _step(arguments):
+    ran = _run_deck(arguments, "step")
+    if ran is None:
+        return 1
+    stage, found = ran
+    missing = [name for name in ("settle_ns", "overshoot_mv") if name not in found]
+    if missing:
+        print(f"polesize step: {arguments.deck} printed no {' or '.join(missing)}", file=sys.stderr)
+        return 1
+    try:
+        row = stage.limits.row("settling")
+    except spec.SpecError as error:
+        print(f"polesize step: {error}", file=sys.stderr)
+        return 1
+    if row.max is None or row.unit != "ns":
+        print(f"polesize step: {stage.limits.path}: the settling row holds no maximum in ns", file=sys.stderr)
+        return 1
+    verdict = "within" if found["settle_ns"] <= row.max else "above"
+    print(f"{arguments.corner} {arguments.temp:g} C: settle_ns {found['settle_ns']:.2f} ns against the settling limit "
+          f"of {row.max:g} ns ({verdict}), overshoot_mv {found['overshoot_mv']:.1f} mV")
     return 0
 
 
@@ -63,6 +110,9 @@ def _gmid(arguments):
 
     widths = {"nfet": design.unit["nfet_w"], "pfet": design.unit["pfet_w"]}
     made_by = f"polesize gmid {Path(arguments.spec).as_posix()} --sizes {Path(arguments.sizes).as_posix()}"
+    if arguments.jobs is not None and arguments.jobs < 1:
+        print(f"polesize gmid: --jobs must be 1 or more, got {arguments.jobs}", file=sys.stderr)
+        return 1
     jobs = arguments.jobs or len(os.sched_getaffinity(0))
     try:
         written = sweep.build(points, widths, arguments.out, arguments.work, made_by, jobs)
@@ -141,6 +191,15 @@ def _mc_report(arguments):
     return 0
 
 
+def _deck_options(command):
+    command.add_argument("--corner", default="tt", choices=spice.CORNERS)
+    command.add_argument("--temp", type=float, default=27.0, help="temperature (C), within those of --spec")
+    command.add_argument("--spec", type=Path, default=Path("specs/first_stage.toml"),
+                         help="stage specification whose temperatures bound --temp (default specs/first_stage.toml)")
+    command.add_argument("--include", action="append", default=[], help="file to include, such as the block's netlist")
+    command.add_argument("--folder", help="run folder (default under build/decks)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="polesize", description="Sizing of pipeline-stage residue amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -153,11 +212,15 @@ def main(argv=None):
 
     command = commands.add_parser("deck", help="run an ngspice deck on the kit's models at one corner")
     command.add_argument("deck", type=Path, help="deck with a title line; its own .lib, .include and .temp lines are dropped")
-    command.add_argument("--corner", default="tt", choices=spice.CORNERS)
-    command.add_argument("--temp", type=float, default=27.0)
-    command.add_argument("--include", action="append", default=[], help="file to include, such as the block's netlist")
-    command.add_argument("--folder", help="run folder (default under build/decks)")
+    _deck_options(command)
     command.set_defaults(run=_deck)
+
+    command = commands.add_parser("step", help="run the closed-loop step probe and print its settling time beside the "
+                                  "specification's limit")
+    command.add_argument("deck", type=Path, nargs="?", default=Path("doc/layout/step.spice"),
+                         help="step deck that prints settle_ns and overshoot_mv (default doc/layout/step.spice)")
+    _deck_options(command)
+    command.set_defaults(run=_step)
 
     command = commands.add_parser("spec", help="read and check a stage specification and its limits file")
     command.add_argument("spec", type=Path, help="stage specification, such as specs/first_stage.toml")
@@ -170,7 +233,7 @@ def main(argv=None):
     command.add_argument("--work", type=Path, default=Path("build/gmid/runs"), help="folder of the ngspice runs")
     command.add_argument("--corner", help="only this corner of the specification")
     command.add_argument("--temp", type=float, help="only this temperature of the specification (C)")
-    command.add_argument("--jobs", type=int, default=0, help="ngspice processes at once (default: the cores allowed)")
+    command.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores allowed)")
     command.set_defaults(run=_gmid)
 
     command = commands.add_parser("plot", help="draw the gm/ID charts of a table as PNG")

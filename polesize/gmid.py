@@ -301,6 +301,15 @@ def read(path):
     path = Path(path)
     if not path.exists():
         raise GmidError(f"{path}: no such gm/ID table; 'polesize gmid' writes it")
+
+    # np.load takes any other file for a pickle and advises allow_pickle, which is the wrong advice here
+    try:
+        with open(path, "rb") as stream:
+            start = stream.read(4)
+    except OSError as error:
+        raise GmidError(f"{path}: cannot be read ({error.strerror or error})") from None
+    if start != b"PK\x03\x04":
+        raise GmidError(f"{path}: not a gm/ID table, which is a NumPy .npz archive written by 'polesize gmid'")
     try:
         with np.load(path, allow_pickle=False) as archive:
             data = {name: archive[name] for name in archive.files}

@@ -1,6 +1,12 @@
 """SPICE and Tcl views of a sizes file."""
 
+import os
+import tempfile
 from pathlib import Path
+
+
+class NetlistError(Exception):
+    pass
 
 
 def _number(value):
@@ -41,10 +47,44 @@ def tcl(sizes, source):
     return "\n".join(lines)
 
 
+def _replace_all(texts):
+    # every view goes to a temporary file beside its target first, and an earlier view is put back when a later
+    # one cannot be moved into place, so a failure leaves both views as they were
+    staged = {}
+    try:
+        for path, text in texts.items():
+            if path.is_dir():
+                raise IsADirectoryError(21, "a folder, not a file", str(path))
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            staged[path] = Path(name)
+        before = {path: path.read_bytes() if path.exists() else None for path in texts}
+        moved = []
+        try:
+            for path, temporary in staged.items():
+                os.replace(temporary, path)
+                moved.append(path)
+        except OSError:
+            for path in moved:
+                if before[path] is None:
+                    path.unlink()
+                else:
+                    path.write_bytes(before[path])
+            raise
+    except OSError as error:
+        raise NetlistError(f"cannot write {error.filename or 'a view'}: {error.strerror or error}; "
+                           "neither view was written") from None
+    finally:
+        for temporary in staged.values():
+            temporary.unlink(missing_ok=True)
+
+
 def write(sizes, spice_path, tcl_path):
     source = Path(sizes.path).as_posix()
     texts = {Path(spice_path): spice(sizes, source), Path(tcl_path): tcl(sizes, source)}
-    for path, text in texts.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+    if len(texts) < 2:
+        raise NetlistError(f"the SPICE and Tcl views both name {spice_path}")
+    _replace_all(texts)
     return list(texts)

@@ -174,6 +174,25 @@ def test_garbled_table_fails(tmp_path):
         gmid.load("tt", 27, tmp_path)
 
 
+@pytest.mark.parametrize("case", ["text", "array"])
+def test_file_that_is_not_a_table_fails(case, tmp_path):
+    path = ROOT / "tests/cases/gmid/text_table.npz"
+    if case == "array":
+        path = tmp_path / "array.npy"
+        np.save(path, np.arange(4.0))
+    with pytest.raises(gmid.GmidError, match=r"not a gm/ID table, which is a NumPy .npz archive") as caught:
+        gmid.read(path)
+    assert "allow_pickle" not in str(caught.value)
+
+
+def test_text_file_as_a_table_gives_one_line(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "polesize", "plot", "tests/cases/gmid/text_table.npz", "--out",
+                           str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr == ("polesize plot: tests/cases/gmid/text_table.npz: not a gm/ID table, which is a NumPy .npz "
+                           "archive written by 'polesize gmid'\n")
+
+
 def test_truncated_table_fails(tmp_path):
     whole = (DATA / "tt_27.npz").read_bytes()
     (tmp_path / "tt_27.npz").write_bytes(whole[:len(whole) // 2])
@@ -333,6 +352,8 @@ def gmid_command(*arguments, folder):
     (["specs/first_stage.toml", "--sizes", "tests/cases/sizes/minimal.toml"], "sizes block tiny_ota, specs/first_stage.toml names telescopic_ota"),
     (["specs/first_stage.toml", "--sizes", "design/telescopic_ota/sizes.toml", "--corner", "sf"], "has no point at corner sf"),
     (["specs/first_stage.toml", "--sizes", "design/telescopic_ota/sizes.toml", "--temp", "85"], "has no point at 85 C; its points are tt -40 C, tt 27 C"),
+    (["specs/first_stage.toml", "--sizes", "design/telescopic_ota/sizes.toml", "--jobs", "-3"], "polesize gmid: --jobs must be 1 or more, got -3\n"),
+    (["specs/first_stage.toml", "--sizes", "design/telescopic_ota/sizes.toml", "--jobs", "0"], "polesize gmid: --jobs must be 1 or more, got 0\n"),
 ])
 def test_gmid_command_refuses_bad_input(tmp_path, arguments, message):
     done = gmid_command(*arguments, folder=tmp_path)

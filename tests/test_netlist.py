@@ -39,6 +39,57 @@ def test_missing_sizes_file_fails(tmp_path):
     assert not spice.exists() and not tcl.exists()
 
 
+def _run(spice, tcl):
+    return subprocess.run([sys.executable, "-m", "polesize", "netlist", str(SIZES), "--spice", str(spice), "--tcl", str(tcl)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("target", ["under_a_file", "a_folder"])
+def test_unwritable_tcl_view_writes_neither(tmp_path, target):
+    (tmp_path / "plain").write_text("not a folder\n")
+    (tmp_path / "folder").mkdir()
+    tcl = tmp_path / "plain/block.tcl" if target == "under_a_file" else tmp_path / "folder"
+    done = _run(tmp_path / "block.spice", tcl)
+    assert done.returncode == 1
+    assert len(done.stderr.strip().split("\n")) == 1, done.stderr
+    assert "neither view was written" in done.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["folder", "plain"]
+    assert list((tmp_path / "folder").iterdir()) == []
+
+
+def test_unwritable_tcl_view_keeps_the_old_spice_view(tmp_path):
+    (tmp_path / "plain").write_text("not a folder\n")
+    (tmp_path / "block.spice").write_text("* old view\n")
+    done = _run(tmp_path / "block.spice", tmp_path / "plain/block.tcl")
+    assert done.returncode == 1
+    assert (tmp_path / "block.spice").read_text() == "* old view\n"
+
+
+def test_failed_second_move_puts_the_first_view_back(tmp_path, monkeypatch):
+    design = sizes.read(SIZES)
+    spice, tcl = tmp_path / "block.spice", tmp_path / "block.tcl"
+    spice.write_text("* old view\n")
+    real, calls = netlist.os.replace, []
+
+    def replace(source, target):
+        calls.append(target)
+        if len(calls) == 2:
+            raise OSError(28, "No space left on device", str(target))
+        real(source, target)
+
+    monkeypatch.setattr(netlist.os, "replace", replace)
+    with pytest.raises(netlist.NetlistError, match="block.tcl: No space left on device; neither view was written"):
+        netlist.write(design, spice, tcl)
+    assert spice.read_text() == "* old view\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["block.spice"]
+
+
+def test_one_path_for_both_views_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="both name"):
+        netlist.write(sizes.read(SIZES), tmp_path / "block", tmp_path / "block")
+    assert list(tmp_path.iterdir()) == []
+
+
 @pytest.mark.parametrize("case", CASES, ids=[case.stem for case in CASES])
 def test_sizes_case(case, tmp_path):
     expected = case.read_text().split("\n")[0].removeprefix("# expect: ")
