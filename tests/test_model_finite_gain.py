@@ -99,3 +99,78 @@ def test_bound_that_no_stage_meets_fails():
 def test_code_list_too_short_fails():
     with pytest.raises(ModelError, match="four codes"):
         finite_gain.inl_profile([1.0, 1.0, 1.0])
+
+
+def _converter_ramp_inl(a0, stages_before, bits_after, per_code=512):
+    # ideal 1.5-bit stages, then the stage with gain a0, then an ideal back end, read by a code histogram
+    error = finite_gain.gain_error(a0)
+    bits = stages_before + bits_after + 1
+    samples = 2**bits * per_code
+    level = -1 + (np.arange(samples) + 0.5) * 2 / samples
+    codes = np.zeros(samples, dtype=np.int64)
+    for place in range(stages_before + 1):
+        decision = np.where(level < -0.25, -1, np.where(level < 0.25, 0, 1))
+        codes += (decision + 1) * 2 ** (bits - 2 - place)
+        gain = 1 - error if place == stages_before else 1.0
+        level = gain * (2 * level - decision)
+    codes += np.clip(np.floor((level + 1) / 2 * 2**bits_after), 0, 2**bits_after - 1).astype(np.int64)
+    histogram = np.bincount(codes, minlength=2**bits).astype(float)
+    return float(np.max(np.abs(finite_gain.inl_profile(histogram))))
+
+
+def test_third_stage_at_56_3_db_reads_a_quarter_lsb():
+    # the first-stage reading of the same gain is 0.145 LSB
+    a0 = 10 ** (56.3 / 20)
+    assert finite_gain.inl_lsb(a0, 7, stages_before=2) == pytest.approx(0.250, abs=0.01)
+
+
+@pytest.mark.parametrize("stages_before, bits_after", [(2, 7), (1, 8)])
+@pytest.mark.parametrize("a0", [10 ** (56.3 / 20), 3000.0])
+def test_placed_stage_against_a_converter_ramp(a0, stages_before, bits_after):
+    read = _converter_ramp_inl(a0, stages_before, bits_after)
+    assert read == pytest.approx(finite_gain.inl_lsb(a0, bits_after, stages_before=stages_before), abs=0.01)
+
+
+def test_first_stage_is_unchanged():
+    # 3·δ·2^(bits_after − 3) with δ = 1/501 is 0.1916 LSB for 8 bits after and 0.0958 for 7
+    for bits in (7, 8):
+        closed_form = 3 * (1 / 501) * 2 ** (bits - 3)
+        placed_first = finite_gain.inl_lsb(1000.0, bits, stages_before=0)
+        assert placed_first == finite_gain.inl_lsb(1000.0, bits)
+        assert placed_first == pytest.approx(closed_form, rel=0.02, abs=0)
+    assert finite_gain.inl_lsb(1000.0, 8) == 0.19055529002486438
+    assert finite_gain.least_gain(0.25, 8, stages_before=0) == finite_gain.least_gain(0.25, 8)
+    widths = finite_gain.code_widths(8, 2 * (1 - 1 / 501), 1 - 1 / 501)
+    assert np.array_equal(finite_gain.code_widths(8, 2 * (1 - 1 / 501), 1 - 1 / 501, stages_before=0), widths)
+
+
+@pytest.mark.parametrize("stages_before, bits_after, shift_db", [(1, 8, 3.50), (2, 7, 4.77)])
+def test_stage_further_back_asks_more_gain(stages_before, bits_after, shift_db):
+    # shift_db: bisection of the converter ramp's INL against A0 at 512 samples per code, 0.25 LSB bound
+    first = finite_gain.least_gain(0.25, bits_after)
+    least = finite_gain.least_gain(0.25, bits_after, stages_before=stages_before)
+    assert 20 * math.log10(least / first) == pytest.approx(shift_db, abs=0.3)
+
+    assert finite_gain.inl_lsb(least * (1 + 1e-6), bits_after, stages_before=stages_before) <= 0.25
+    assert finite_gain.inl_lsb(least * (1 - 1e-3), bits_after, stages_before=stages_before) > 0.25
+
+    margin = 10 ** (0.3 / 20)
+    assert _converter_ramp_inl(least * margin, stages_before, bits_after) <= 0.25
+    assert _converter_ramp_inl(least / margin, stages_before, bits_after) > 0.25
+
+
+def test_longest_converter_is_accepted():
+    # stages_before + bits_after = BITS_MOST, so 17 bits in all
+    bits = finite_gain.BITS_MOST - 2
+    assert finite_gain.code_widths(bits, 2.0, 1.0, stages_before=2).size == 2 ** (finite_gain.BITS_MOST + 1)
+    assert finite_gain.inl_lsb(math.inf, bits, stages_before=2) < 1e-6
+
+
+@pytest.mark.parametrize("stages_before", [-1, 1.5, "2", True, None, finite_gain.BITS_MOST - 7 + 1])
+def test_garbled_stages_before_fails(stages_before):
+    with pytest.raises(ModelError, match="stages_before"):
+        finite_gain.inl_lsb(1000.0, 7, stages_before=stages_before)
+    with pytest.raises(ModelError, match="stages_before"):
+        finite_gain.least_gain(0.25, 7, stages_before=stages_before)
+    with pytest.raises(ModelError, match="stages_before"):
+        finite_gain.code_widths(7, 2.0, 1.0, stages_before=stages_before)

@@ -108,3 +108,21 @@ def test_garbled_noise_inputs_fail(arguments):
 def test_odd_side_count_fails():
     with pytest.raises(ModelError, match="sides"):
         sampling.thermal_bound(1.0, 9, 300.0, sides=3)
+
+
+@pytest.mark.parametrize("coefficient", [0.001, 0.028, 0.05])
+def test_matching_coefficient_inside_its_range(coefficient):
+    assert sampling.Matching(coefficient, "case", 1).coefficient_um == coefficient
+
+
+@pytest.mark.parametrize("coefficient", [0.00099, 0.0501, 1.2, 2.8, 0.0, -0.028, math.nan, "0.028", True, None])
+def test_matching_coefficient_outside_its_range_fails(coefficient):
+    # 1.2 is the thesis's %·um figure taken as a fraction; it would ask for a 2.76 mm side
+    with pytest.raises(ModelError, match="coefficient_um must be a fraction times um from 0.001 to 0.05"):
+        sampling.Matching(coefficient, "case", 1)
+
+
+def test_kit_coefficient_read_in_percent_fails(tmp_path):
+    root = _kit_copy(tmp_path, lambda text: text.replace("*0.01*", "*1*", 1))
+    with pytest.raises(ModelError, match="got 2.8"):
+        sampling.kit_matching(root)

@@ -4,9 +4,11 @@ The thesis (Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters), se
 2/(1 + 2/A0) for Cs = Cf and no input capacitance. The derivation below keeps Cs, Cf and the OTA input
 capacitance Cp, so the gain error is 1/(1 + β·A0) with β = Cf/(Cs + Cf + Cp).
 
-The INL is that of the stage followed by an ideal back end of BITS_AFTER bits over the stage's full scale, read as
-a ramp test would read it: the exact width of every code over a ramp from −Vref to +Vref, the end codes left out,
-and the line through the end points of the inner codes.
+The INL is that of the stage followed by an ideal back end of BITS_AFTER bits, read as a ramp test would read it:
+the exact width of every code over a ramp from −Vref to +Vref at the converter input, the end codes left out, and
+the line through the end points of the inner codes. STAGES_BEFORE ideal 1.5-bit stages can be placed ahead of the
+stage. The stage's gain error then repeats as a sawtooth across the converter's input, which the converter's
+end-point line does not remove, so a stage further back reads a larger INL than the same stage placed first.
 """
 
 import functools
@@ -86,6 +88,10 @@ def gain_error(a0, cs=1.0, cf=1.0, cp=0.0):
     return scalar(np.where(np.isinf(a0), 0.0, _functions()["gain_error"](cs, cf, cp, np.where(np.isinf(a0), 1.0, a0))))
 
 
+# decision, and the input range that gives it
+DECISIONS = ((-1, -1.0, -0.25), (0, -0.25, 0.25), (1, 0.25, 1.0))
+
+
 def _bits(bits_after):
     if isinstance(bits_after, bool) or not isinstance(bits_after, (int, np.integer)):
         raise ModelError(f"bits_after must be a whole number, got {bits_after!r}")
@@ -94,26 +100,59 @@ def _bits(bits_after):
     return int(bits_after)
 
 
-def code_widths(bits_after, slope, step):
+def _stages(stages_before, bits):
+    # the stage placed first may still have BITS_MOST bits after it, so the converter may have BITS_MOST + 1 bits
+    if isinstance(stages_before, bool) or not isinstance(stages_before, (int, np.integer)):
+        raise ModelError(f"stages_before must be a whole number, got {stages_before!r}")
+    if not 0 <= stages_before <= BITS_MOST - bits:
+        raise ModelError(f"stages_before must be from 0 to {BITS_MOST - bits} with bits_after = {bits} "
+                         f"(stages_before + bits_after at most {BITS_MOST}), got {stages_before}")
+    return int(stages_before)
+
+
+def _intervals(bits, slope, step):
+    levels = 2**bits
+    edges = -1.0 + 2.0 * np.arange(1, levels) / levels
+    lower, upper, codes = [], [], []
+    for decision, low, high in DECISIONS:
+        # input levels at which the back end's code steps, for this decision
+        steps = (edges + step * decision) / slope
+        lower.append(np.maximum(np.concatenate(([-np.inf], steps)), low))
+        upper.append(np.minimum(np.concatenate((steps, [np.inf])), high))
+        codes.append((decision + 1) * levels // 2 + np.arange(levels))
+    return np.concatenate(lower), np.concatenate(upper), np.concatenate(codes)
+
+
+def _placed(intervals, bits, stages_before):
+    lower, upper, codes = intervals
+    for count in range(stages_before):
+        half = 2 ** (bits + count)
+        parts = []
+        for decision, low, high in DECISIONS:
+            start = np.maximum((lower + decision) / 2, low)
+            end = np.minimum((upper + decision) / 2, high)
+            kept = end > start
+            parts.append((start[kept], end[kept], codes[kept] + (decision + 1) * half))
+        lower, upper, codes = (np.concatenate(part) for part in zip(*parts))
+    return lower, upper, codes
+
+
+def code_widths(bits_after, slope, step, *, stages_before=0):
     """Width of each output code, in units of Vref, over an input ramp from −1 to +1.
 
     The stage decides D at ±1/4 and passes slope·vin − step·D to an ideal back end of BITS_AFTER bits over
-    ±1; the output code is (D + 1)·2^(BITS_AFTER − 1) plus the back end's code."""
+    ±1; the output code is (D + 1)·2^(BITS_AFTER − 1) plus the back end's code. Each of the STAGES_BEFORE ideal
+    stages ahead of it decides D at ±1/4, passes 2·vin − D and adds (D + 1)·2^(n − 1) to the code, n being the
+    bits behind it. stages_before + bits_after may be at most BITS_MOST, and one more raises a ModelError."""
     bits = _bits(bits_after)
+    stages = _stages(stages_before, bits)
     slope = float(positive("slope", slope))
     step = float(number("step", step))
-    levels = 2**bits
-    widths = np.zeros(2 * levels)
-    edges = -1.0 + 2.0 * np.arange(1, levels) / levels
-    for decision, low, high in ((-1, -1.0, -0.25), (0, -0.25, 0.25), (1, 0.25, 1.0)):
-        # input levels at which the back end's code steps, for this decision
-        steps = (edges + step * decision) / slope
-        lower = np.concatenate(([-np.inf], steps))
-        upper = np.concatenate((steps, [np.inf]))
-        width = np.clip(np.minimum(upper, high) - np.maximum(lower, low), 0.0, None)
-        first = (decision + 1) * levels // 2
-        widths[first:first + levels] += width
-    return widths
+    lower, upper, codes = _placed(_intervals(bits, slope, step), bits, stages)
+    # keep the intervals in decision order, because bincount then sums each code in the same order as a running
+    # sum over the decisions and the first-stage figures depend on that rounding
+    width = np.clip(upper - lower, 0.0, None)
+    return np.bincount(codes, weights=width, minlength=2 ** (bits + 1 + stages))
 
 
 def inl_profile(widths):
@@ -128,13 +167,16 @@ def inl_profile(widths):
     return np.cumsum(inner / mean - 1.0)
 
 
-def _inl_of(bits_after, slope, step):
-    return float(np.max(np.abs(inl_profile(code_widths(bits_after, slope, step)))))
+def _inl_of(bits_after, slope, step, stages_before=0):
+    widths = code_widths(bits_after, slope, step, stages_before=stages_before)
+    return float(np.max(np.abs(inl_profile(widths))))
 
 
-def inl_lsb(a0, bits_after, cs=1.0, cf=1.0, cp=0.0):
-    """Largest |INL| in LSB of the stage and an ideal back end of BITS_AFTER bits (bits_after + 1 bits in all)."""
+def inl_lsb(a0, bits_after, cs=1.0, cf=1.0, cp=0.0, *, stages_before=0):
+    """Largest |INL| in LSB of the stage and an ideal back end of BITS_AFTER bits, behind STAGES_BEFORE ideal
+    stages (stages_before + bits_after + 1 bits in all)."""
     bits = _bits(bits_after)
+    stages = _stages(stages_before, bits)
     cs, cf, cp = _capacitors(cs, cf, cp)
     a0 = _a0(a0)
     if cs.ndim or cf.ndim or cp.ndim:
@@ -142,20 +184,21 @@ def inl_lsb(a0, bits_after, cs=1.0, cf=1.0, cp=0.0):
     error = np.atleast_1d(gain_error(a0, cs, cf, cp))
     ratio = float(cs / cf)
     # with the ideal DAC step of cs/cf, both scaled by the gain error
-    found = [_inl_of(bits, (1 + ratio) * (1 - value), ratio * (1 - value)) for value in error]
+    found = [_inl_of(bits, (1 + ratio) * (1 - value), ratio * (1 - value), stages) for value in error]
     return scalar(np.reshape(found, np.shape(a0)))
 
 
-def least_gain(inl_bound_lsb, bits_after, cs=1.0, cf=1.0, cp=0.0):
+def least_gain(inl_bound_lsb, bits_after, cs=1.0, cf=1.0, cp=0.0, *, stages_before=0):
     """Least DC gain A0 (a ratio) at which the INL stays within INL_BOUND_LSB."""
     bound = float(positive("inl_bound_lsb", inl_bound_lsb))
     bits = _bits(bits_after)
+    stages = _stages(stages_before, bits)
     cs, cf, cp = _capacitors(cs, cf, cp)
     ratio = float(cs / cf)
     beta = float(cf / (cs + cf + cp))
 
     def inl_at(error):
-        return _inl_of(bits, (1 + ratio) * (1 - error), ratio * (1 - error))
+        return _inl_of(bits, (1 + ratio) * (1 - error), ratio * (1 - error), stages)
 
     # the INL grows with the gain error
     error = largest_within(inl_at, bound, 0.5, "the gain error")

@@ -30,6 +30,8 @@ BOLTZMANN = 1.380649e-23
 MIM_MODEL = "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice"
 CORNER_FOLDER = "sky130A/libs.tech/ngspice/r+c"
 CAP_CORNERS = ("typical", "high", "low")
+# 0.1 to 5 %·um as a fraction times um; a coefficient printed in %·um (such as 1.2) lies far above it
+COEFFICIENT_UM_RANGE = (0.001, 0.05)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MISMATCH_TERM = re.compile(
     rf"AGAUSS\(\s*({NUMBER})\s*,\s*({NUMBER})\s*,\s*({NUMBER})\s*\)\s*\*\s*({NUMBER})\s*\*\s*({NUMBER})\s*\*\s*"
@@ -49,6 +51,13 @@ class Matching:
     coefficient_um: float
     source: str
     line: int
+
+    def __post_init__(self):
+        low, high = COEFFICIENT_UM_RANGE
+        value = self.coefficient_um
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+            raise ModelError(f"coefficient_um must be a fraction times um from {low:g} to {high:g} "
+                             f"(0.028 for 2.8 %·um), got {value!r} from {self.source}")
 
 
 @dataclass(frozen=True)

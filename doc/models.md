@@ -21,7 +21,16 @@ The INL is that of the stage followed by an ideal back end of `bits_after` bits 
 | 8 bits after, β = 0.5, A0 = 60 dB | 0.191 | 57.6 dB | 51.6 dB |
 | 8 bits after, β = 0.4545 (Cp = 0.2 pF), A0 = 60 dB | 0.210 | 58.5 dB | 52.4 dB |
 
-The specification's 60 dB therefore keeps the first stage within 0.25 LSB of a 9-bit pair with the planned input capacitance. For the thesis's 10-bit case (9 bits after the first stage) at 70 dB the model gives 0.121 LSB from the first stage alone. The thesis finds 70 dB needed for 0.25 LSB with its first two stages both at that gain, which the model does not cover.
+The specification's 60 dB therefore keeps the first stage within 0.25 LSB of a 9-bit pair with the planned input capacitance. For the thesis's 10-bit case (9 bits after the first stage) at 70 dB the model gives 0.121 LSB from the first stage alone. The thesis finds 70 dB needed for 0.25 LSB with its first two stages both at that gain, which the model does not cover, because it holds one stage with a finite gain and every other stage ideal.
+
+A stage further back in the converter is placed with `stages_before`, the count of ideal 1.5-bit stages ahead of it, and the ramp then runs over the converter's input. The first stage's gain error is a slope over the converter's range, which the end-point line removes. Behind other stages the same transfer repeats once for every segment of the stages in front, so the error becomes a sawtooth across the converter's input that the end-point line leaves in place, and a stage further back needs more gain. The default of 0 is the first stage and gives the same figures as before. `stages_before` + `bits_after` may be at most 16.
+
+| stage of a 10-bit converter, every other stage ideal | INL at 56.3 dB (LSB) | placed first | least A0 for 0.25 LSB | placed first |
+|---|---|---|---|---|
+| stage 2 (`stages_before=1`, 8 bits after) | 0.437 | 0.292 | 61.15 dB | 57.64 dB |
+| stage 3 (`stages_before=2`, 7 bits after) | 0.252 | 0.145 | 56.38 dB | 51.55 dB |
+
+The second simulation is a ramp of 512 samples per code through the whole converter (`_converter_ramp_inl` in `tests/test_model_finite_gain.py`), read through a code histogram. It gives 0.253 LSB for stage 3 at 56.3 dB, and bisected for 0.25 LSB it asks 3.50 dB more gain for stage 2 and 4.77 dB more for stage 3 than for the same stage placed first, against 3.51 and 4.83 dB from the model. The test holds the model within 0.01 LSB and 0.3 dB of the ramp.
 
 ## Settling
 
@@ -56,7 +65,7 @@ The model is optimistic by about 4 %, because the tanh cell leaves slewing gradu
 
 The noise bound starts from equipartition on the sampling capacitance of each side. In the flip-around stage both Cs and Cf sample, so the input-referred noise is kT/(Cs + Cf) per side and twice that for the differential pair. The bound lets this noise cost at most a given loss of the ideal SNR of a resolution of n bits over the full scale: 2·kT/(Cs + Cf) ≤ (10^(loss/10) − 1)·Δ²/12 with Δ = FS/2^n. For the first stage (1 Vpp, 9 bits, 1 dB, 125 °C) Cs + Cf must be at least 134 fF, so Cs = Cf ≥ 67 fF. The noise does not bind, as the thesis also finds.
 
-The mismatch bound asks that ε = Cs/Cf − 1, at k sigma, keeps the INL of the stage and an ideal back end within a bound. ε enters through the residue of `finite_gain`, and the larger and the smaller Cs are both tried, the worse one counting. The matching of one MIM capacitor is read from the kit each time: `sky130_fd_pr__cap_mim_m3_1` in `$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice` adds AGAUSS(0, 1, 1)·0.01·2.8·C/sqrt(W·L·mf) to its capacitance (parameter `czero`), a relative sigma of 2.8 %·um/sqrt(W·L). The capacitance per area and per perimeter (2.0 fF/um² and 0.19 fF/um at the typical corner) comes from the r+c corner files in `$PDK_ROOT/sky130A/libs.tech/ngspice/r+c`. Two equal square capacitors have a ratio sigma of sqrt(2)·2.8 %·um/side. The model uses the drawn side and leaves out the small `m3_dw` and `tol_m3` corrections.
+The mismatch bound asks that ε = Cs/Cf − 1, at k sigma, keeps the INL of the stage and an ideal back end within a bound. ε enters through the residue of `finite_gain`, and the larger and the smaller Cs are both tried, the worse one counting. The matching of one MIM capacitor is read from the kit each time: `sky130_fd_pr__cap_mim_m3_1` in `$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice` adds AGAUSS(0, 1, 1)·0.01·2.8·C/sqrt(W·L·mf) to its capacitance (parameter `czero`), a relative sigma of 2.8 %·um/sqrt(W·L). The capacitance per area and per perimeter (2.0 fF/um² and 0.19 fF/um at the typical corner) comes from the r+c corner files in `$PDK_ROOT/sky130A/libs.tech/ngspice/r+c`. Two equal square capacitors have a ratio sigma of sqrt(2)·2.8 %·um/side. The model uses the drawn side and leaves out the small `m3_dw` and `tol_m3` corrections. The coefficient is held as a fraction times um (0.028) and must lie from 0.001 to 0.05, so a figure printed in %·um, such as the thesis's 1.2, is refused instead of giving a 2.76 mm side.
 
 | INL bound at 3 sigma, 8 bits after | ε allowed | least Cs = Cf | side of a square MIM |
 |---|---|---|---|
@@ -120,9 +129,9 @@ Every check below runs in `make check` with the unit tests.
 | model | check | test |
 |---|---|---|
 | all | unit check of every derived result; unlike sums, functions of quantities with a unit and printed equation 4.14 as r_out fail | `tests/test_model_common.py` |
-| finite_gain | INL against 3·δ·2^(bits_after − 3) by hand within 2 %, and against a ramp of 512 samples per code through the stage and the back end within 0.01 LSB | `tests/test_model_finite_gain.py` |
+| finite_gain | INL against 3·δ·2^(bits_after − 3) by hand within 2 %, and against a ramp of 512 samples per code through the stage and the back end within 0.01 LSB; stages 2 and 3 of a 10-bit converter against a ramp through the whole converter within 0.01 LSB and their least gain within 0.3 dB | `tests/test_model_finite_gain.py` |
 | settling | slew rate, time constant, settling time and the printed form by hand; the tanh testbench at 0.55 mA and 156 uA within 10 %; the review's charge-sharing figures within 1 mV | `tests/test_model_settling.py` |
-| sampling_capacitor | the thesis's 10-bit noise case by hand (50.32 fF against 49.91 fF printed); the MIM coefficient read from the kit; the mismatch bound by hand from the ε it finds | `tests/test_model_sampling_capacitor.py` |
+| sampling_capacitor | the thesis's 10-bit noise case by hand (50.32 fF against 49.91 fF printed); the MIM coefficient read from the kit, with cases just past each end of its range; the mismatch bound by hand from the ε it finds | `tests/test_model_sampling_capacitor.py` |
 | capacitor_scaling | the endless-chain optimum sqrt(40) − 4 and the figure ratio 7/6 by hand | `tests/test_model_capacitor_scaling.py` |
 | gain_boost | r_out by hand, r_out unchanged when gm1 doubles, A1 = 28 within 10 % for 70 dB (R2), the printed form near 7000 | `tests/test_model_gain_boost.py` |
 | booster | β·ω5 by hand; cases just past and just inside each bound, equality and an empty window; `worst` in both orders | `tests/test_model_booster.py` |
