@@ -8,6 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from . import spec  # noqa: E402
 from .models import settling  # noqa: E402
 
 CS = 1e-12
@@ -34,7 +35,7 @@ def _save(figure, picture):
     plt.close(figure)
 
 
-def _settling(folder, cs, cf, vref):
+def _settling(folder, cs, cf, vref, limit):
     beta = settling.feedback_factor(cs, cf, CIN)
     load = settling.effective_load(cs, cf, CIN, COUT)
     shared = settling.step_left(0.0, -1, HOLD, vref, cs, cf, CIN, COUT)
@@ -48,7 +49,10 @@ def _settling(folder, cs, cf, vref):
         axes.semilogy(TAIL_A * 1e3, derived * 1e9, color=colour, label=f"{step:.3f} V step, derived")
         axes.semilogy(TAIL_A * 1e3, printed * 1e9, color=colour, linestyle="--",
                       label=f"{step:.3f} V step, equation 3.11 as printed")
-    axes.axhline(TARGET * 1e9, color="grey", linewidth=0.8, linestyle=":", label=f"{TARGET * 1e9:g} ns target")
+    axes.axhline(TARGET * 1e9, color="grey", linewidth=0.8, linestyle=":", label=f"{TARGET * 1e9:g} ns sizing target")
+    if limit is not None:
+        axes.axhline(limit * 1e9, color="black", linewidth=0.8, linestyle="-.",
+                     label=f"{limit * 1e9:g} ns limit of the settling row")
     axes.set_xlabel("tail current (mA)")
     axes.set_ylabel(f"time to {TOLERANCE * 1e3:g} mV (ns)")
     axes.set_xlim(TAIL_A[0] * 1e3, TAIL_A[-1] * 1e3)
@@ -60,6 +64,7 @@ def _settling(folder, cs, cf, vref):
     _save(figure, picture)
 
     note = folder / "settling_vs_tail.txt"
+    reach = "the settling limit" if limit is None else f"the {limit * 1e9:g} ns limit of the specification's settling row"
     note.write_text(
         f"{NOTE}\n"
         f"{picture.name}: time for the differential output to come within {TOLERANCE * 1e3:g} mV of its final value "
@@ -70,7 +75,10 @@ def _settling(folder, cs, cf, vref):
         f"middle segment of the thesis's equation 3.11 as printed (printed_time).\n"
         f"beta = {beta:.4f} and C_Leff = {load * 1e12:.4f} pF come from feedback_factor and effective_load with "
         f"Cs = {cs * 1e12:g} pF, Cf = {cf * 1e12:g} pF, Cin = {CIN * 1e12:g} pF and Cout = {COUT * 1e12:g} pF,\n"
-        f"g_m/I_D = {GM_ID:g} 1/V for each input device carrying half the tail current. No bench points are drawn.\n")
+        f"g_m/I_D = {GM_ID:g} 1/V for each input device carrying half the tail current. No bench points are drawn.\n"
+        f"The {TARGET * 1e9:g} ns line is the sizing target of the plan (polesize-ota architecture, Sizing flow), not "
+        f"a limit. It lies below {reach} to leave margin for what the layout adds and this model leaves out, the "
+        f"wiring capacitance and resistance (doc/layout.md).\n")
     return [picture, note]
 
 
@@ -114,12 +122,21 @@ def _inl(folder, cs, cf, bits_after):
 def write(folder, stage=None):
     """Write FOLDER/settling_vs_tail.png and FOLDER/inl_vs_gain.png, each with a .txt note, and return the paths.
 
-    STAGE, a stage specification from polesize.spec.read, supplies Cs, Cf, the reference and the bits after the
-    stage. Without it they are 1 pF, 1 pF, 0.5 V and 8. Cin and Cout stay at 0.2 and 0.75 pF either way."""
+    STAGE, a stage specification from polesize.spec.read, supplies Cs, Cf, the reference, the bits after the stage
+    and the settling limit. Without it they are 1 pF, 1 pF, 0.5 V and 8, with no limit drawn. Cin and Cout stay at
+    0.2 and 0.75 pF either way."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if stage is None:
-        cs, cf, vref, bits_after = CS, CF, VREF, BITS_AFTER
+        cs, cf, vref, bits_after, limit = CS, CF, VREF, BITS_AFTER, None
     else:
         cs, cf, vref, bits_after = stage.cs_f, stage.cf_f, stage.reference_v, stage.bits_after
-    return _settling(folder, cs, cf, vref) + _inl(folder, cs, cf, bits_after)
+        limit = _settling_limit(stage)
+    return _settling(folder, cs, cf, vref, limit) + _inl(folder, cs, cf, bits_after)
+
+
+def _settling_limit(stage):
+    row = stage.limits.row("settling")
+    if row.max is None or row.unit != "ns":
+        raise spec.SpecError(f"{stage.limits.path}: the settling row holds no maximum in ns")
+    return row.max * 1e-9
