@@ -83,10 +83,10 @@ mc: $(VENV)/ready build/gds/$(BLOCK).gds
 signoff: $(VENV)/ready
 	@echo "== stage specification"
 	$(PY) -m polesize spec $(SPEC)
-	@echo "== views written again from the sources"
-	time $(MAKE) --no-print-directory rebuilt
 	@echo "== layout"
 	time $(MAKE) --no-print-directory layout
+	@echo "== views written again from the sources"
+	time $(MAKE) --no-print-directory rebuilt
 	@echo "== guard rings"
 	time $(MAKE) --no-print-directory rings
 	@echo "== signoff run"

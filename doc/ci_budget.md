@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit 8fe858a, at step 6 of the order of work, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
+CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit b912b06, after step 6 of the order of work and the first repairs of the third review, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
 
 ## Whole run
 
@@ -8,28 +8,30 @@ The run was started on a fresh clone with an empty HOME and held to two cores:
 
 ```
 git clone <project> <folder>/c && cd <folder>/c
-HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run
 ```
 
-`make check` prints the wall time of each step (`step time`), and `signoff run` gives the seconds of each of its checks in `build/signoff/telescopic_ota/report.json`.
+`.ci/run` calls `make check`, which runs the unit tests and then `make signoff`, the README's main command. Each step prints its wall time (`step time`), and `signoff run` gives the seconds of each of its checks in `build/signoff/telescopic_ota/report.json`.
 
 | step | measured on 2 cores | plan's estimate |
 |---|---|---|
-| virtual environment and pip install, with NumPy, sympy and matplotlib | 27 s | 3 min |
-| unit tests, 608 cases (the lookup against direct ngspice runs, the layout redraw with its extraction, the guard-ring check on altered copies of the layout, the step probe and the `mdac` post script against NumPy, the `loop`, `noise`, `swing` and `mdac_mc` benches on their hand cases, the loop and noise checks on the schematic, the second-review cases and the model checks among them) | 89 s | 2 min |
-| views written again: netlists, the tt 27 °C gm/ID table, its charts, the model charts, the layout and its picture | 28 s | 3 min, with tables, sizing, netlists and layout |
-| guard-ring check | 0.3 s | |
+| virtual environment and pip install, with NumPy, sympy and matplotlib | 26 s | 3 min |
+| unit tests, 675 cases (the lookup against direct ngspice runs, the layout redraw with its extraction, the guard-ring check on altered copies of the layout, the step probe and the `mdac` post script against NumPy, the `loop`, `noise`, `swing` and `mdac_mc` benches on their hand cases, the loop and noise checks on the schematic, the second-review cases and the model checks among them) | 91 s | 2 min |
+| views written again: netlists, the tt 27 °C gm/ID table, its charts, the model charts, the layout and its picture | 24 s | 3 min, with tables, sizing, netlists and layout |
+| guard-ring check | 0.4 s | |
 | `signoff run`: rebuilt, thirteen views | 0 s | |
-| `signoff run`: drc | 9 s | 6 min, for drc, lvs and extraction |
+| `signoff run`: drc | 8 s | 6 min, for drc, lvs and extraction |
 | `signoff run`: lvs | 3 s | |
-| `signoff run`: pex | 9 s | |
+| `signoff run`: pex | 13 s | |
 | `signoff run`: lef | 0 s | |
-| `signoff run`: spec, the `ac`, `mdac`, `loop` and `swing` benches at nine PVT points each, `noise` at three and `mdac_mc` with 40 samples | 411 s | 10 min, for the binding and stretch rows, and 5 min for the 40 samples |
-| `signoff run`: faults, two planted and four without a patch yet | 15 s | 20 min, for eight entries |
-| `signoff run` as a whole | 426 s | |
-| `.ci/run` as a whole | 9 min 31 s | 54 min |
+| `signoff run`: spec, the `ac`, `mdac`, `loop` and `swing` benches at nine PVT points each, `noise` at three and `mdac_mc` with 40 samples | 378 s | 10 min, for the binding and stretch rows, and 5 min for the 40 samples |
+| `signoff run`: faults, two planted and four without a patch yet | 10 s | 20 min, for eight entries |
+| `signoff run` as a whole | 389 s | |
+| `.ci/run` as a whole | 8 min 52 s | 54 min |
 
-The `swing`, `noise` and `mdac_mc` benches of step 6 added 248 s to the spec check (163 s at step 5), and 56 unit tests. `make signoff` on a second fresh clone with an empty HOME, held to two other cores at the same time, took 7 min 49 s and ended SIGNOFF FAIL, because its `rebuilt` entries name files that only `make rebuilt` writes.
+`make signoff` on a second fresh clone with an empty HOME, held to two other cores at the same time (`HOME=$(mktemp -d) taskset -c 0,1 make signoff`), took 7 min 50 s and ended SIGNOFF OPEN with exit status 0. At step 6 (commit 8fe858a) the same command ended SIGNOFF FAIL, because its `rebuilt` entries named files that only `make rebuilt` wrote, and `make check` reached `signoff run` by its own recipe.
+
+At step 6 (commit 8fe858a) the whole run took 9 min 31 s, with 426 s for `signoff run`. The `swing`, `noise` and `mdac_mc` benches of step 6 had added 248 s to the spec check (163 s at step 5), and 56 unit tests.
 
 At step 5 (commit 24041e5) the whole run took 5 min 14 s, with 176 s for `signoff run`. At step 4 (commit f1a88b2) the whole run took 4 min 22 s, with 83 s for `signoff run`, and at step 3 (commit 1aeba02) 4 min 4 s.
 
