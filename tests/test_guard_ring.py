@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "layout/check_guard_ring.py"
 MUTATE = ROOT / "tests/cases/guard_ring/mutate.py"
+NESTED = ROOT / "tests/cases/guard_ring/nested.py"
 GROUP = re.compile(r"(NMOS|PMOS|MOS) group \((-?[\d.]+), (-?[\d.]+)\)-\((-?[\d.]+), (-?[\d.]+)\) um")
 
 
@@ -46,6 +47,18 @@ def mutated(layout, tmp_path, action, kind="nmos"):
     done = run(MUTATE, layout, target, action, kind)
     assert done.returncode == 0, done.stdout + done.stderr
     return target, json.loads(done.stdout.strip().split("\n")[-1])
+
+
+def nested(tmp_path, kind, inner, outer):
+    target = tmp_path / f"nested_{kind}_{inner}_{outer}.gds"
+    done = run(NESTED, target, kind, inner, outer)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return target, json.loads(done.stdout)
+
+
+def box_text(box):
+    left, bottom, right, top = box
+    return f"({left:.3f}, {bottom:.3f})-({right:.3f}, {top:.3f}) um"
 
 
 def test_built_layout_passes(layout):
@@ -96,6 +109,46 @@ def test_ring_notched_short_of_a_gap_passes(layout, tmp_path, kind):
     gds, ring = mutated(layout, tmp_path, "notch", kind)
     done = run(CHECK, gds)
     assert done.returncode == 0, done.stderr[-2000:]
+
+
+RING_TYPES = pytest.mark.parametrize("kind, label, right, wrong, problem", [
+    ("nmos", "NMOS", "p+", "n+", "is tap under nsdm outside nwell, needs tap under psdm outside nwell"),
+    ("pmos", "PMOS", "n+", "p+", "is tap under psdm inside nwell, needs tap under nsdm inside nwell"),
+], ids=["nmos", "pmos"])
+
+
+@RING_TYPES
+def test_wrong_ring_inside_a_right_one_fails(tmp_path, kind, label, right, wrong, problem):
+    # the outer ring alone must pass, so the failure below comes from the inner one
+    gds, rings = nested(tmp_path, kind, "none", right)
+    done = run(CHECK, gds)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith(f"{label} group {box_text(rings['group'])}: {right} ring {box_text(rings['outer'])}, ")
+
+    gds, rings = nested(tmp_path, kind, wrong, right)
+    done = run(CHECK, gds)
+    assert done.returncode == 1, done.stdout
+    assert done.stderr.strip().split("\n") == [
+        f"error: {label} group {box_text(rings['group'])}: innermost ring {box_text(rings['inner'])} {problem}",
+        "1 of 1 device groups lack a proper guard ring",
+    ]
+
+
+@RING_TYPES
+def test_right_ring_inside_a_wrong_one_passes(tmp_path, kind, label, right, wrong, problem):
+    # the outer ring alone must fail, so the pass below comes from the inner one
+    gds, rings = nested(tmp_path, kind, "none", wrong)
+    done = run(CHECK, gds)
+    assert done.returncode == 1, done.stdout
+    assert f"innermost ring {box_text(rings['outer'])} {problem}" in done.stderr
+
+    gds, rings = nested(tmp_path, kind, right, wrong)
+    done = run(CHECK, gds)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip().split("\n") == [
+        f"{label} group {box_text(rings['group'])}: {right} ring {box_text(rings['inner'])}, 4 contacts",
+        "1 device groups, 2 rings, every group enclosed",
+    ]
 
 
 @pytest.mark.parametrize("action, message", [

@@ -9,19 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 MAGIC_RC = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-def cascode_fingers(extracted, gate, drain):
-    """Devices of the extracted netlist whose gate and one side are on the named nets."""
-    count = 0
-    for line in extracted.read_text().split("\n"):
-        words = line.split()
-        if not words or not words[0].startswith("X") or "sky130_fd_pr__nfet_01v8" not in words:
-            continue
-        nets = [word.split("__")[0] for word in words[1:5]]
-        if nets[1] == gate and drain in (nets[0], nets[2]):
-            count += int(re.search(r"\bm=(\d+)", line)[1]) if re.search(r"\bm=(\d+)", line) else 1
-    return count
-
-
 def test_changed_fingers_and_length_redraw(tmp_path):
     copy = tmp_path / "project"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", ".venv", "__pycache__"))
@@ -36,17 +23,15 @@ def test_changed_fingers_and_length_redraw(tmp_path):
         [sys.executable, "-m", "polesize", "netlist", "design/telescopic_ota/sizes.toml",
          "--spice", "netlist/telescopic_ota.spice", "--tcl", "layout/telescopic_ota_sizes.tcl"],
         ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_RC), "layout/telescopic_ota.tcl"],
-        ["signoff", "extract", "signoff/telescopic_ota.toml"],
     ]
     (copy / "build/gds").mkdir(parents=True)
     (copy / "build/lef").mkdir(parents=True)
     for step in steps:
         done = subprocess.run(step, cwd=copy, capture_output=True, text=True, timeout=900)
         assert done.returncode == 0, f"{step[0]}: {done.stdout[-2000:]}{done.stderr[-2000:]}"
-
     assert "m=6" in (copy / "netlist/telescopic_ota.spice").read_text().split("XMNC1 ")[1].split("\n")[0]
-    assert cascode_fingers(copy / "build/extracted/telescopic_ota.spice", "gn1", "outn") == 6
-    assert cascode_fingers(copy / "build/extracted/telescopic_ota.spice", "gn2", "outp") == 4
-    lengths = {re.search(r"\bl=([\d.]+)", line)[1] for line in (copy / "build/extracted/telescopic_ota.spice").read_text().split("\n")
-               if line.startswith("X") and line.split()[2].split("__")[0] == "gp1" and "pfet" in line}
-    assert lengths == {"0.3"}
+
+    # signoff's lvs matches the redrawn layout with the changed schematic, fingers and lengths included
+    done = subprocess.run(["signoff", "run", "signoff/telescopic_ota.toml", "--only", "lvs"], cwd=copy,
+                          capture_output=True, text=True, timeout=900)
+    assert re.search(r"(?m)^PASS\s+lvs\b", done.stdout), done.stdout[-3000:]

@@ -128,8 +128,8 @@ With its DC paths through 1 GH inductors, as the first cut had it, the `ac` benc
 | check | command | in `make check` |
 |---|---|---|
 | guard rings | `$PYTHON_EXE layout/check_guard_ring.py build/gds/telescopic_ota.gds` (`make rings`) | yes |
-| redraw after a change of fingers and length | `tests/test_layout.py` | yes |
+| redraw after a change of fingers and length, matched by `signoff run --only lvs` | `tests/test_layout.py` | yes |
 | DRC, LVS, extraction, LEF | `signoff run signoff/telescopic_ota.toml` | yes |
 | floorplan picture | `$PYTHON_EXE layout/floorplan.py build/gds/telescopic_ota.gds --out doc/figures`, compared by `rebuilt` | yes |
 
-The guard-ring check takes every merged diffusion region that holds a gate as a device group, and requires the innermost tap ring whose hole contains it to be closed, contacted and of the right type: p+ tap outside the n-well for NMOS, n+ tap in the same n-well for PMOS. Its tests remove a ring, cut a gap in one, swap its implant, remove its contacts, split the n-well, and give it a missing or unreadable file, and each of these fails.
+The guard-ring check takes every merged diffusion region that holds a gate as a device group, and requires the innermost tap ring whose hole contains it to be closed, contacted and of the right type: p+ tap outside the n-well for NMOS, n+ tap in the same n-well for PMOS. Its tests remove a ring, cut a gap in one, swap its implant, remove its contacts, split the n-well, and give it a missing or unreadable file, and each of these fails. A drawn pair of nested rings checks that the innermost ring counts: a group in a ring of the wrong type inside a correct one fails, and a group in a correct ring inside one of the wrong type passes, for NMOS and PMOS.
