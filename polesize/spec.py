@@ -1,4 +1,4 @@
-"""Reading and checking a stage specification and the locked limits file that it names."""
+"""Reading and checking a stage specification, and reading the locked limits file that it names."""
 
 import math
 import re
@@ -8,10 +8,10 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-KITS = {"sky130": ("tt", "ss", "ff", "sf", "fs")}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+KITS = {"sky130": PROCESSES}
 PARASITICS = ("low", "high")
-LIMIT_UNITS = ("dB", "ns", "deg", "mA", "Vpp", "mV", "nV/rtHz", "V/us", "um2", "fF")
-STATISTICS = ("mean", "sigma", "sigma/mean", "3sigma")
+SPELLINGS = {"typ": "tt", "typical": "tt", "tc": "tt", "slow": "ss", "wc": "ss", "fast": "ff", "bc": "ff"}
 PREFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "µ": -6, "m": -3, "k": 3, "M": 6, "G": 9, "T": 12}
 UNITS = ("F", "V", "A", "s", "S/s", "Hz", "C", "°C", "K", "W", "Ohm")
 QUANTITIES = {
@@ -22,14 +22,10 @@ QUANTITIES = {
 }
 NUMBER = re.compile(r"^\s*([-+]?(?:infinity|inf|nan|(?:\d+(?:\.\d*)?|\.\d+)(?:e[-+]?\d+)?))\s*(.*?)\s*$", re.IGNORECASE)
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
-FIGURE = re.compile(r"^[a-z][a-z0-9_]*\.[a-z][a-z0-9_]*$")
 
 SPEC_FIELDS = ("block", "kit", "limits", "stage")
 STAGE_FIELDS = ("bits_after", "sample_rate", "reference", "cs", "cf", "load", "supply", "temperatures", "corner")
 CORNER_FIELDS = ("name", "process", "res", "cap")
-LIMITS_FIELDS = ("kind", "kit", "corner", "spec")
-LIMITS_CORNER_FIELDS = ("name", "process", "vdd", "temp", "res", "cap")
-ROW_FIELDS = ("name", "figure", "min", "max", "unit", "about", "at", "samples", "statistic", "stretch")
 
 
 class SpecError(Exception):
@@ -57,21 +53,19 @@ class LimitsCorner:
 @dataclass(frozen=True)
 class Row:
     name: str
-    figure: str
+    figure: str | None
     min: float | None
     max: float | None
-    unit: str
+    unit: str | None
     stretch: bool
     samples: int | None
     statistic: str | None
     temperatures: tuple
-    about: str | None
 
 
 @dataclass(frozen=True)
 class Limits:
     path: Path
-    kind: str
     kit: str
     corners: tuple
     rows: tuple
@@ -144,9 +138,9 @@ def _table(path, where, value):
     return value
 
 
-def _tables(path, where, value):
-    if not isinstance(value, list) or not value or not all(isinstance(entry, dict) for entry in value):
-        _fail(path, where, f"must be one or more [[{where}]] tables")
+def _tables(path, where, value, empty=False):
+    if not isinstance(value, list) or not (value or empty) or not all(isinstance(entry, dict) for entry in value):
+        _fail(path, where, f"must be {'' if empty else 'one or more '}[[{where}]] tables")
     return value
 
 
@@ -247,89 +241,71 @@ def _corner(path, where, entry, kit):
     return Corner(name, process, _parasitic(path, where, entry, "res"), _parasitic(path, where, entry, "cap"))
 
 
-def _limits_corner(path, index, entry):
-    where = f"corner[{index + 1}]"
-    _fields(path, where, entry, LIMITS_CORNER_FIELDS, ("name", "process", "vdd", "temp"))
-    name = _text(path, f"{where}.name", entry["name"], NAME)
+def _given(path, where, entry, key):
+    if key not in entry:
+        _fail(path, f"{where}.{key}" if where else key, "missing field")
+    return entry[key]
+
+
+def _passive(path, where, entry, key):
+    if key not in entry:
+        return None
+
+    # signoff writes the nominal corner of a resistor or capacitor as typ, and the stage by leaving it out
+    value = _text(path, f"{where}.{key}", entry[key])
+    return None if value == "typ" else value
+
+
+def _limits_corner(path, index, entry, kit):
+    name = _text(path, f"corner[{index + 1}].name", _given(path, f"corner[{index + 1}]", entry, "name"))
     where = f"corner.{name}"
-    process = _text(path, f"{where}.process", entry["process"])
-    vdd = _number(path, f"{where}.vdd", entry["vdd"])
-    if vdd <= 0:
-        _fail(path, f"{where}.vdd", f"{vdd:g} must be above zero")
-    temp = _number(path, f"{where}.temp", entry["temp"])
-    return LimitsCorner(name, process, _parasitic(path, where, entry, "res"), _parasitic(path, where, entry, "cap"), vdd, temp)
+    vdd = _number(path, f"{where}.vdd", _given(path, where, entry, "vdd"))
+    temp = _number(path, f"{where}.temp", _given(path, where, entry, "temp"))
+
+    # signoff takes the process from the corner's name when none is written, and reads spellings such as slow,
+    # so the same is done here to compare the process that signoff will run
+    written = _text(path, f"{where}.process", entry.get("process", name))
+    choices = KITS.get(kit, PROCESSES)
+    words = [SPELLINGS.get(word, word) for word in re.findall("[a-z]+", written.lower())]
+    process = next((word for word in words if word in choices), None)
+    if process is None:
+        found = f"{written!r} names" if "process" in entry else f"missing field, and the name {name!r} names"
+        _fail(path, f"{where}.process", f"{found} no process of {kit} ({', '.join(choices)})")
+    return LimitsCorner(name, process, _passive(path, where, entry, "res"), _passive(path, where, entry, "cap"), vdd, temp)
 
 
 def _row(path, index, entry):
-    where = f"spec[{index + 1}]"
-    if "name" not in entry:
-        _fail(path, f"{where}.name", "missing field")
-    name = _text(path, f"{where}.name", entry["name"], NAME)
+    name = _text(path, f"spec[{index + 1}].name", _given(path, f"spec[{index + 1}]", entry, "name"))
     where = f"spec.{name}"
-    _fields(path, where, entry, ROW_FIELDS, ("figure", "unit"))
-    figure = _text(path, f"{where}.figure", entry["figure"])
-    if not FIGURE.match(figure):
-        _fail(path, f"{where}.figure", f"must be BENCH.NAME in lower case, not {figure!r}")
-
+    figure, unit = (_text(path, f"{where}.{key}", entry[key]) if key in entry else None for key in ("figure", "unit"))
     low, high = (_number(path, f"{where}.{key}", entry[key]) if key in entry else None for key in ("min", "max"))
-    if low is None and high is None:
-        _fail(path, where, "gives neither min nor max")
-    if low is not None and high is not None and low > high:
-        _fail(path, f"{where}.min", f"min = {low:g} is above max = {high:g}")
-    unit = _text(path, f"{where}.unit", entry["unit"])
-    if unit not in LIMIT_UNITS:
-        _fail(path, f"{where}.unit", f"{unit!r} is not a known unit ({', '.join(LIMIT_UNITS)})")
-
-    stretch = entry.get("stretch", False)
-    if not isinstance(stretch, bool):
-        _fail(path, f"{where}.stretch", f"must be true or false, not {stretch!r}")
-    samples = _count(path, f"{where}.samples", entry["samples"]) if "samples" in entry else None
-    statistic = None
-    if "statistic" in entry:
-        statistic = _text(path, f"{where}.statistic", entry["statistic"], choices=STATISTICS)
-        if samples is None:
-            _fail(path, f"{where}.statistic", "a statistic needs 'samples'")
-    about = _text(path, f"{where}.about", entry["about"]) if "about" in entry else None
 
     temperatures = ()
     if "at" in entry:
-        at = _table(path, f"{where}.at", entry["at"])
-        _fields(path, f"{where}.at", at, ("temp",), ("temp",))
-        listed = at["temp"]
-        if not isinstance(listed, list) or not listed:
-            _fail(path, f"{where}.at.temp", f"must be a list of temperatures, not {listed!r}")
+        listed = _table(path, f"{where}.at", entry["at"]).get("temp", [])
+        listed = listed if isinstance(listed, list) else [listed]
         temperatures = tuple(_number(path, f"{where}.at.temp", value) for value in listed)
-        twice = _twice(temperatures)
-        if twice:
-            _fail(path, f"{where}.at.temp", f"names {_degrees(twice)} twice")
-    return Row(name, figure, low, high, unit, stretch, samples, statistic, temperatures, about)
+
+    # only printed by the summary, so taken as written
+    stretch, samples, statistic = entry.get("stretch", False), entry.get("samples"), entry.get("statistic")
+    return Row(name, figure, low, high, unit, stretch, samples, statistic, temperatures)
 
 
 def read_limits(path, kit=None):
-    """Read and check a limits file; with kit given, the file must be for that kit."""
+    """The corners, temperatures and rows of a limits file; with kit given, the file must be for that kit."""
     path = Path(path)
     data = _load(path, f"{path}: no such limits file")
-    _fields(path, "", data, LIMITS_FIELDS, LIMITS_FIELDS)
-    kind = _text(path, "kind", data["kind"])
-    if kind != "analog":
-        _fail(path, "kind", f"{kind!r} is not read here, only analog limits are")
-    found = _text(path, "kit", data["kit"])
+
+    # the format of this file is checked by signoff validate, so only the fields used here are read and no other
+    # key or value is refused
+    found = _text(path, "kit", _given(path, "", data, "kit"))
     if kit is not None and found != kit:
         _fail(path, "kit", f"{found!r} differs from the specification's kit {kit!r}")
-    if found not in KITS:
-        _fail(path, "kit", f"{found!r} is not a known kit ({', '.join(KITS)})")
-
-    corners = tuple(_limits_corner(path, index, entry) for index, entry in enumerate(_tables(path, "corner", data["corner"])))
-    for name in _twice([corner.name for corner in corners])[:1]:
-        _fail(path, f"corner.{name}", "the corner is named twice")
-    for corner in corners:
-        if corner.process not in KITS[found]:
-            _fail(path, f"corner.{corner.name}.process", f"{corner.process!r} is not a process of {found} ({', '.join(KITS[found])})")
-
-    rows = tuple(_row(path, index, entry) for index, entry in enumerate(_tables(path, "spec", data["spec"])))
-    for name in _twice([row.name for row in rows])[:1]:
-        _fail(path, f"spec.{name}", "the row is named twice")
-    return Limits(path, kind, found, corners, rows)
+    entries = _tables(path, "corner", _given(path, "", data, "corner"))
+    corners = tuple(_limits_corner(path, index, entry, found) for index, entry in enumerate(entries))
+    entries = _tables(path, "spec", data.get("spec", []), empty=True)
+    rows = tuple(_row(path, index, entry) for index, entry in enumerate(entries))
+    return Limits(path, found, corners, rows)
 
 
 def _twice(values):
@@ -459,7 +435,7 @@ def summary(stage):
     rows = [("limit", "figure", "min", "max", "unit", "at °C", "samples", "statistic", "stretch")]
     for row in stage.limits.rows:
         at = ",".join(f"{value:g}" for value in row.temperatures) or "corner"
-        rows.append((row.name, row.figure, blank(row.min), blank(row.max), row.unit, at,
+        rows.append((row.name, blank(row.figure), blank(row.min), blank(row.max), blank(row.unit), at,
                      blank(row.samples), blank(row.statistic), "yes" if row.stretch else "-"))
     return text + "\n" + _columns(corners) + "\n" + _columns(rows)
 

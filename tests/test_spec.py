@@ -57,7 +57,7 @@ def test_first_stage_reads_in_si_units():
 
 def test_locked_limits_rows():
     limits = spec.read(FIRST, root=ROOT).limits
-    assert (limits.kind, limits.kit) == ("analog", "sky130")
+    assert limits.kit == "sky130"
     assert [corner.vdd_v for corner in limits.corners] == [1.8, 1.8, 1.8]
     assert limits.temperatures == (-40, 27, 125)
     offset = limits.row("offset_mismatch")

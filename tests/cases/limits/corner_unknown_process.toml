@@ -1,4 +1,4 @@
-# expect: corner.ss.process: 'xx' is not a process of sky130 (tt, ss, ff, sf, fs)
+# expect: corner.ss.process: 'xx' names no process of sky130 (tt, ss, ff, sf, fs)
 kind = "analog"
 kit = "sky130"
 

@@ -1,4 +1,4 @@
-# expect: corner[3].vdd: missing field
+# expect: corner.ff.vdd: missing field
 kind = "analog"
 kit = "sky130"
 

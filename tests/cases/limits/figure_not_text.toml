@@ -1,4 +1,4 @@
-# expect: corner.ss: the corner is named twice
+# expect: spec.settling.figure: must be text, not 8
 kind = "analog"
 kit = "sky130"
 
@@ -7,14 +7,6 @@ name = "tt"
 process = "tt"
 vdd = 1.8
 temp = 27
-
-[[corner]]
-name = "ss"
-process = "ss"
-vdd = 1.8
-temp = 27
-res = "high"
-cap = "high"
 
 [[corner]]
 name = "ss"
@@ -37,11 +29,11 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"
-figure = "mdac.settle_ns"
+figure = 8
 max = 8
 unit = "ns"
 

@@ -1,4 +1,4 @@
-# expect: spec.settling.figure: must be BENCH.NAME in lower case, not 'settle_ns'
+# expect: spec.dc_gain.at.temp: must be a number, not 'hot'
 kind = "analog"
 kit = "sky130"
 
@@ -29,11 +29,11 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, "hot"]}
 
 [[spec]]
 name = "settling"
-figure = "settle_ns"
+figure = "mdac.settle_ns"
 max = 8
 unit = "ns"
 

@@ -1,6 +1,7 @@
-# expect: spec: missing field
+# expect: spec: must be [[spec]] tables
 kind = "analog"
 kit = "sky130"
+spec = "dc_gain"
 
 [[corner]]
 name = "tt"
@@ -23,4 +24,3 @@ vdd = 1.8
 temp = 27
 res = "low"
 cap = "low"
-

@@ -1,4 +1,4 @@
-# expect: spec.offset_mismatch.samples: 0 is below 1
+# expect: corner[2].name: must be text, not 2
 kind = "analog"
 kit = "sky130"
 
@@ -9,7 +9,7 @@ vdd = 1.8
 temp = 27
 
 [[corner]]
-name = "ss"
+name = 2
 process = "ss"
 vdd = 1.8
 temp = 27
@@ -29,7 +29,7 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"
@@ -43,5 +43,5 @@ figure = "mdac_mc.offset_mv"
 max = 3
 statistic = "sigma"
 unit = "mV"
-samples = 0
+samples = 40
 stretch = true

@@ -1,4 +1,4 @@
-# expect: spec.offset_mismatch.stretch: must be true or false, not 'yes'
+# expect: corner[2].name: missing field
 kind = "analog"
 kit = "sky130"
 
@@ -9,7 +9,6 @@ vdd = 1.8
 temp = 27
 
 [[corner]]
-name = "ss"
 process = "ss"
 vdd = 1.8
 temp = 27
@@ -29,7 +28,7 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"
@@ -44,4 +43,4 @@ max = 3
 statistic = "sigma"
 unit = "mV"
 samples = 40
-stretch = "yes"
+stretch = true

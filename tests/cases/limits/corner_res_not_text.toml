@@ -1,10 +1,6 @@
-# expect: goal: unknown field
+# expect: corner.ss.res: must be text, not True
 kind = "analog"
 kit = "sky130"
-
-[[goal]]
-figure = "ac.gain_db"
-min = 70
 
 [[corner]]
 name = "tt"
@@ -17,7 +13,7 @@ name = "ss"
 process = "ss"
 vdd = 1.8
 temp = 27
-res = "high"
+res = true
 cap = "high"
 
 [[corner]]
@@ -33,7 +29,7 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"

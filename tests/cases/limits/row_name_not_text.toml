@@ -1,4 +1,4 @@
-# expect: spec.settling.figure: missing field
+# expect: spec[2].name: must be text, not 2
 kind = "analog"
 kit = "sky130"
 
@@ -29,10 +29,11 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
-name = "settling"
+name = 2
+figure = "mdac.settle_ns"
 max = 8
 unit = "ns"
 

@@ -1,5 +1,5 @@
-# expect: kind: 'cells' is not read here, only analog limits are
-kind = "cells"
+# expect: spec.dc_gain.at: must be a table, not [-40, 125]
+kind = "analog"
 kit = "sky130"
 
 [[corner]]
@@ -29,7 +29,7 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = [-40, 125]
 
 [[spec]]
 name = "settling"

@@ -1,11 +1,11 @@
-# expect: spec.offset_mismatch.statistic: must be one of mean, sigma, sigma/mean, 3sigma, not 'median'
+# expect: corner.tt.vdd: must be a number, not '1.8 V'
 kind = "analog"
 kit = "sky130"
 
 [[corner]]
 name = "tt"
 process = "tt"
-vdd = 1.8
+vdd = "1.8 V"
 temp = 27
 
 [[corner]]
@@ -29,7 +29,7 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"
@@ -41,7 +41,7 @@ unit = "ns"
 name = "offset_mismatch"
 figure = "mdac_mc.offset_mv"
 max = 3
-statistic = "median"
+statistic = "sigma"
 unit = "mV"
 samples = 40
 stretch = true

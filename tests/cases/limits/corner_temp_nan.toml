@@ -1,4 +1,4 @@
-# expect: corner.ss.res: must be one of low, high, not 'medium'
+# expect: corner.tt.temp: must be a number, not nan
 kind = "analog"
 kit = "sky130"
 
@@ -6,14 +6,14 @@ kit = "sky130"
 name = "tt"
 process = "tt"
 vdd = 1.8
-temp = 27
+temp = nan
 
 [[corner]]
 name = "ss"
 process = "ss"
 vdd = 1.8
 temp = 27
-res = "medium"
+res = "high"
 cap = "high"
 
 [[corner]]
@@ -29,7 +29,7 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"

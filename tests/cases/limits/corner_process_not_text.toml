@@ -1,4 +1,4 @@
-# expect: spec.dc_gain: the row is named twice
+# expect: corner.ss.process: must be text, not 1
 kind = "analog"
 kit = "sky130"
 
@@ -10,7 +10,7 @@ temp = 27
 
 [[corner]]
 name = "ss"
-process = "ss"
+process = 1
 vdd = 1.8
 temp = 27
 res = "high"
@@ -29,10 +29,10 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
-name = "dc_gain"
+name = "settling"
 figure = "mdac.settle_ns"
 max = 8
 unit = "ns"

@@ -1,4 +1,4 @@
-# expect: spec.settling.min: min = 9 is above max = 8
+# expect: corner.hot.process: missing field, and the name 'hot' names no process of sky130
 kind = "analog"
 kit = "sky130"
 
@@ -7,6 +7,11 @@ name = "tt"
 process = "tt"
 vdd = 1.8
 temp = 27
+
+[[corner]]
+name = "hot"
+vdd = 1.8
+temp = 125
 
 [[corner]]
 name = "ss"
@@ -29,12 +34,11 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"
 figure = "mdac.settle_ns"
-min = 9
 max = 8
 unit = "ns"
 

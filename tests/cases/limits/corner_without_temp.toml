@@ -1,4 +1,4 @@
-# expect: spec.settling.corners: unknown field
+# expect: corner.tt.temp: missing field
 kind = "analog"
 kit = "sky130"
 
@@ -6,7 +6,6 @@ kit = "sky130"
 name = "tt"
 process = "tt"
 vdd = 1.8
-temp = 27
 
 [[corner]]
 name = "ss"
@@ -29,13 +28,12 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"
 figure = "mdac.settle_ns"
 max = 8
-corners = ["tt"]
 unit = "ns"
 
 [[spec]]

@@ -1,6 +1,6 @@
-# expect: spec.settling.unit: 'ps' is not a known unit (dB, ns, deg, mA, Vpp, mV, nV/rtHz, V/us, um2, fF)
+# expect: kit: must be text, not 130
 kind = "analog"
-kit = "sky130"
+kit = 130
 
 [[corner]]
 name = "tt"
@@ -29,13 +29,13 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"
 figure = "mdac.settle_ns"
 max = 8
-unit = "ps"
+unit = "ns"
 
 [[spec]]
 name = "offset_mismatch"

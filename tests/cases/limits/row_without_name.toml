@@ -1,4 +1,4 @@
-# expect: spec.settling.unit: missing field
+# expect: spec[2].name: missing field
 kind = "analog"
 kit = "sky130"
 
@@ -29,12 +29,12 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
-name = "settling"
 figure = "mdac.settle_ns"
 max = 8
+unit = "ns"
 
 [[spec]]
 name = "offset_mismatch"

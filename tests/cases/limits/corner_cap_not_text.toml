@@ -1,4 +1,4 @@
-# expect: spec.offset_mismatch.statistic: a statistic needs 'samples'
+# expect: corner.ff.cap: must be text, not 1
 kind = "analog"
 kit = "sky130"
 
@@ -22,14 +22,14 @@ process = "ff"
 vdd = 1.8
 temp = 27
 res = "low"
-cap = "low"
+cap = 1
 
 [[spec]]
 name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"
@@ -43,4 +43,5 @@ figure = "mdac_mc.offset_mv"
 max = 3
 statistic = "sigma"
 unit = "mV"
+samples = 40
 stretch = true

@@ -1,10 +1,9 @@
-# expect: corner[1].params: unknown field
-kind = "analog"
+# expect: ok
+kind = "cells"
 kit = "sky130"
 
 [[corner]]
 name = "tt"
-params = {vddio = 3.0}
 process = "tt"
 vdd = 1.8
 temp = 27
@@ -30,7 +29,7 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, 125]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"

@@ -1,4 +1,4 @@
-# expect: spec.dc_gain.at.vdd: unknown field
+# expect: spec.dc_gain.min: must be a number, not '60'
 kind = "analog"
 kit = "sky130"
 
@@ -27,9 +27,9 @@ cap = "low"
 [[spec]]
 name = "dc_gain"
 figure = "ac.gain_db"
-min = 60
+min = "60"
 unit = "dB"
-at = {temp = [-40, 27, 125], vdd = 1.62}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"

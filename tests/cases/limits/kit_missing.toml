@@ -1,6 +1,5 @@
-# expect: spec.dc_gain.at.temp: names -40 °C twice
+# expect: kit: missing field
 kind = "analog"
-kit = "sky130"
 
 [[corner]]
 name = "tt"
@@ -29,7 +28,7 @@ name = "dc_gain"
 figure = "ac.gain_db"
 min = 60
 unit = "dB"
-at = {temp = [-40, 27, -40]}
+at = {temp = [-40, 125]}
 
 [[spec]]
 name = "settling"

@@ -42,7 +42,7 @@ Other targets serve while designing.
 | path | content |
 |---|---|
 | `specs/first_stage.toml` | stage specification: bits after the stage, sample rate, reference, capacitors, load, supply and the corner set, with the path of the locked limits file |
-| `design/telescopic_ota/sizes.toml` | device sizes, the only hand-edited description of the circuit |
+| `design/telescopic_ota/sizes.toml` | device sizes, the one description of the circuit that is edited directly |
 | `netlist/telescopic_ota.spice` | schematic netlist, written by `polesize netlist` |
 | `layout/telescopic_ota_sizes.tcl` | device list for the layout, written by `polesize netlist` |
 | `layout/telescopic_ota.tcl` | Magic script that draws the block into `build/gds` and `build/lef` |
@@ -57,5 +57,7 @@ Other targets serve while designing.
 | `doc/benches/` | the runs behind `doc/benches.md`: longer starts, held and free residue, time step, the chart of the measured phase, the second simulation of the loop gain, the convergence runs of `mdac_mc`, and the hand checks of `swing` and `noise` |
 | `doc/figures/` | gm/ID and model charts and the layout picture, each with a note that names its source, written by `make plots` |
 | `tests/` | unit tests, their case files and fault patches |
+
+The stage specification is the project's own file, and its reader checks every field. From the locked limits file it takes only what the project uses: the kit, the name, process, res, cap, vdd and temperature of each corner, and the name, figure, bounds, unit and temperatures of each row. The format of that file is `signoff validate`'s to check, so the reader refuses no key or value that `signoff` accepts, and fails only on a field it needs that is missing or unreadable, or on a corner or temperature that differs from the stage specification.
 
 After an edit of the sizes, `make netlist` rewrites both generated views, which are committed. After a change of the unit finger width, the corner set or the kit, `make tables` and `make plots` write the tables and charts again. `signoff`'s rebuilt check fails when a committed view, the tt 27 °C table or a chart differs from the one written again from its source.
