@@ -72,6 +72,12 @@ def _number(path, where, table, key, low=None, high=None):
     return float(value)
 
 
+def _table(path, where, value):
+    if not isinstance(value, dict):
+        _fail(path, where, f"must be a table of fields, not {value!r}")
+    return value
+
+
 def _count(path, where, table, key):
     value = table.get(key)
     if key not in table:
@@ -83,6 +89,7 @@ def _count(path, where, table, key):
 
 def _mos(path, entry, index, unit):
     where = f"device {index + 1}"
+    _table(path, where, entry)
     name = entry.get("name")
     if not isinstance(name, str) or not NAME.match(name):
         _fail(path, where, f"'name' must be upper-case letters, digits and '_', not {name!r}")
@@ -161,15 +168,18 @@ def read(path):
         if supply not in ports:
             _fail(path, "top", f"'ports' lacks {supply}")
 
-    unit_table = data.get("unit", {})
+    unit_table = _table(path, "[unit]", data.get("unit", {}))
     unit = {key: _number(path, "[unit]", unit_table, key, 0.42, 100.0) for key in ("nfet_w", "pfet_w")}
-    operating_table = data.get("operating", {})
+    operating_table = _table(path, "[operating]", data.get("operating", {}))
     operating = {
         "vdd": _number(path, "[operating]", operating_table, "vdd", 1.0, 1.98),
         "vcm": _number(path, "[operating]", operating_table, "vcm", 0.0, 1.98),
         "vicm": _number(path, "[operating]", operating_table, "vicm", 0.0, 1.98),
         "ibias_ua": _number(path, "[operating]", operating_table, "ibias_ua", 0.1, 1000.0),
     }
+    for key in ("vcm", "vicm"):
+        if operating[key] > operating["vdd"]:
+            _fail(path, "[operating]", f"'{key}' = {operating[key]:g} is above 'vdd' = {operating['vdd']:g}")
 
     entries = data.get("device")
     if not isinstance(entries, list) or not entries:
@@ -177,7 +187,7 @@ def read(path):
     devices = [_mos(path, entry, index, unit) for index, entry in enumerate(entries)]
     if "cmfb" not in data:
         _fail(path, "top", "no [cmfb] table")
-    devices += _cmfb(path, data["cmfb"], unit)
+    devices += _cmfb(path, _table(path, "[cmfb]", data["cmfb"]), unit)
 
     seen = set()
     for device in devices:
