@@ -62,9 +62,12 @@ def test_inl_falls_as_gain_rises_in_both_orders():
 
 
 def test_a_larger_and_a_smaller_cs_both_count():
+    # cs = 1 + ε adds ε·(vin − D) to the residue, 3·ε/4 just past a comparator level and nothing at either end,
+    # so 3·ε·2^(bits_after − 3) = 0.384 LSB for ε = ±0.4 % and 8 bits after
     larger = finite_gain.inl_lsb(math.inf, 8, cs=1.004)
     smaller = finite_gain.inl_lsb(math.inf, 8, cs=0.996)
-    assert larger > 0.3 and smaller > 0.3
+    assert larger == pytest.approx(3 * 0.004 * 2**5, rel=0.02, abs=0)
+    assert smaller == pytest.approx(3 * 0.004 * 2**5, rel=0.02, abs=0)
 
 
 def test_missing_codes_give_a_wide_inl():

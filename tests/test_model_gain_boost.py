@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from polesize.models import ModelError, gain_boost
@@ -23,14 +24,38 @@ def test_body_effect_adds_to_the_cascode():
     assert gain_boost.r_out(GM, GDS, GDS, 28.0, gmb2=0.2 * GM) > gain_boost.r_out(GM, GDS, GDS, 28.0)
 
 
+def half_circuit(gm1, gm2, gds2, gds1, a1, vin, current):
+    """Source and output voltage of one side from a nodal solve: input device, boosted cascode, ideal load."""
+    # rows are the currents leaving the cascode's source and the output, set equal to what is injected
+    conductance = np.array([[gds1 + gm2 * (1 + a1) + gds2, -gds2],
+                            [-gm2 * (1 + a1) - gds2, gds2]])
+    return np.linalg.solve(conductance, np.array([-gm1 * vin, current]))
+
+
+def test_r_out_against_a_nodal_solve():
+    # 1 A into the output with the input grounded
+    assert half_circuit(GM, GM, GDS, GDS, 28.0, 0.0, 1.0)[1] == pytest.approx(gain_boost.r_out(GM, GDS, GDS, 28.0),
+                                                                             rel=1e-9, abs=0)
+
+
 def test_r_out_unchanged_when_gm1_doubles():
-    # the input device's gm sets the gain and leaves the output resistance alone
+    # the gain over gm1 reads the output resistance at both gm1, a little low because the cascode passes slightly
+    # less than gm1·vin (r_out/(r_out − 1/gds2) = 1.0023 here)
+    r_out = gain_boost.r_out(GM, GDS, GDS, 28.0)
+    single = -half_circuit(GM, GM, GDS, GDS, 28.0, 1.0, 0.0)[1] / GM
+    double = -half_circuit(2 * GM, GM, GDS, GDS, 28.0, 1.0, 0.0)[1] / (2 * GM)
+    assert single == pytest.approx(r_out - 1 / GDS, rel=1e-9, abs=0)
+    assert double == pytest.approx(single, rel=1e-9, abs=0)
+    assert double == pytest.approx(r_out, rel=0.005, abs=0)
+    assert "gm1" not in {symbol.name for symbol in gain_boost.derivation().r_out.free_symbols}
+
+
+def test_gain_doubles_when_gm1_doubles():
     r_n = gain_boost.r_out(GM, GDS, GDS, 28.0)
     single = gain_boost.differential_gain(GM, r_n, r_n)
-    double = gain_boost.differential_gain(2 * GM, r_n, r_n)
-    assert gain_boost.r_out(GM, GDS, GDS, 28.0) == r_n
-    assert double == pytest.approx(2 * single, rel=1e-12, abs=0)
-    assert "gm1" not in {symbol.name for symbol in gain_boost.derivation().r_out.free_symbols}
+    assert gain_boost.differential_gain(2 * GM, r_n, r_n) == pytest.approx(2 * single, rel=1e-12, abs=0)
+    # both sides alike, so the differential gain is half of one side's gm1·r_out
+    assert single == pytest.approx(GM * r_n / 2, rel=1e-12, abs=0)
 
 
 def test_booster_gain_for_70_db_is_28():

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -51,7 +52,10 @@ def test_redefined_subcircuit_fails(tmp_path):
 def switch_kohm(tmp_path, current):
     text = (ROOT / "doc/first_cut/cmfb_switch.spice").read_text().replace("itest 0 b 1u", f"itest 0 b {current}")
     text = text.replace("/ 1e-6 / 1e3", f"/ {current.replace('u', 'e-6')} / 1e3")
-    return spice.values(spice.run(spice.deck(text, "ss", -40), tmp_path / current))
+    output = spice.run(spice.deck(text, "ss", -40), tmp_path / current)
+    found = spice.values(output)
+    found["worst_level_v"] = float(re.search(rf"worst_kohm\s*=\s*{spice.NUMBER}\s+at\s*=\s*({spice.NUMBER})", output).group(1))
+    return found
 
 
 def test_switch_resistance_matches_the_documented_figure_and_a_second_current(tmp_path):
@@ -60,4 +64,11 @@ def test_switch_resistance_matches_the_documented_figure_and_a_second_current(tm
     # doc/first_cut.md gives 14.2 kohm at ss -40 C, and a tenth of the test current must read the same resistance
     assert at_one["worst_kohm"] == pytest.approx(14.2, rel=0.01)
     assert at_tenth["worst_kohm"] == pytest.approx(at_one["worst_kohm"], rel=0.03)
-    assert at_one["tau_ns"] == pytest.approx(at_one["worst_kohm"] * 0.054, rel=1e-3)
+
+    # second simulation: a 10 mV step through the switch at its worst level decays with the deck's time constant,
+    # read from the remaining error at 50 and 100 ns after the step on a hundred times c1 (0.732 ns against 0.766)
+    level = at_one["worst_level_v"]
+    text = (ROOT / "tests/cases/spice/switch_step.spice").read_text().replace("level=1.0", f"level={level:.4f}")
+    step = spice.values(spice.run(spice.deck(text, "ss", -40), tmp_path / "step"))
+    decay_ns = 50.0 / math.log((level - step["early_v"]) / (level - step["late_v"])) / 100
+    assert decay_ns == pytest.approx(at_one["tau_ns"], rel=0.10)

@@ -133,7 +133,7 @@ Every check below runs in `make check` with the unit tests.
 | settling | slew rate, time constant, settling time and the printed form by hand; the tanh testbench at 0.55 mA and 156 uA within 10 %; the review's charge-sharing figures within 1 mV | `tests/test_model_settling.py` |
 | sampling_capacitor | the thesis's 10-bit noise case by hand (50.32 fF against 49.91 fF printed); the MIM coefficient read from the kit, with cases just past each end of its range; the mismatch bound by hand from the ε it finds | `tests/test_model_sampling_capacitor.py` |
 | capacitor_scaling | the endless-chain optimum sqrt(40) − 4 and the figure ratio 7/6 by hand | `tests/test_model_capacitor_scaling.py` |
-| gain_boost | r_out by hand, r_out unchanged when gm1 doubles, A1 = 28 within 10 % for 70 dB (R2), the printed form near 7000 | `tests/test_model_gain_boost.py` |
+| gain_boost | r_out by hand and against a nodal solve of the boosted cascode; the gain over gm1 from that solve at gm1 and 2·gm1 equal to each other and within 0.5 % of r_out; A1 = 28 within 10 % for 70 dB (R2), the printed form near 7000 | `tests/test_model_gain_boost.py` |
 | booster | β·ω5 by hand; cases just past and just inside each bound, equality and an empty window; `worst` in both orders | `tests/test_model_booster.py` |
 | cmfb | the review's 18 refreshes and 9 periods; the switched-capacitor testbench at C2 = 4·C1 and 10·C1 within 10 % | `tests/test_model_cmfb.py` |
 
