@@ -131,15 +131,19 @@ Findings
      - ``mdac`` stays within 30 s, mismatch runs on the 15 s ``mdac_mc``
        bench, stretch rows share the binding runs, and CACE runs at tt
        27 °C and at each figure's predicted worst point only.
-     - ``.ci/run`` on a fresh clone under ``taskset -c 0,1``, with every
-       step time in the CI budget document: 3 min 45 s at step 1 and
-       5 min 14 s at step 5 (commit 24041e5), with the ``ac``, ``mdac`` and
-       ``loop`` benches at the nine points. On one core at tt 27 °C an
-       ``ac`` run took 10.6 s (its budget 15 s), ``mdac`` runs 22.9 to
-       27.5 s at three points (30 s) and ``loop`` runs 10.4 to 13.7 s at
-       the nine points (15 s). ``mdac_mc``, ``swing``, ``noise``, CACE and
-       the fault patches are not built yet. At step 1 an ``ac`` run of the
-       first cut took 22 to 24 s.
+     - ``.ci/run`` on a fresh clone held to two cores, with every step time
+       in the CI budget document: 3 min 45 s at step 1, 5 min 14 s at step 5
+       (commit 24041e5) and 8 min 52 s at commit b912b06, with the six
+       benches at their points and 40 mismatch samples. On one core at tt
+       27 °C, with the command of the CI budget document, an ``ac`` run took
+       13.8 and 14.1 s at commit b912b06 (its budget 15 s), ``mdac`` runs
+       22.9 to 27.5 s at three points (30 s) and ``loop`` runs 10.4 to
+       13.7 s at the nine points (15 s), both at the layout of commit
+       4cf3ebc. The ``swing`` and ``mdac_mc`` runs miss their budgets now
+       and then (``polesize:misses:swing_cost``,
+       ``polesize:misses:mdac_mc_cost``). CACE and the booster fault patches
+       are not built yet. At step 1 an ``ac`` run of the first cut took 22
+       to 24 s.
    * - R7
      - ``signoff`` runs a ratio fault on a clean copy that holds no CACE
        results, so ``make check-ratios`` fails there and the fault is reported
@@ -194,7 +198,9 @@ Findings
        corner, and the worst corner is picked on the predicted figure.
      - The stage specification names res and cap for each corner, and its
        reader refuses a corner whose process, res or cap differs from the
-       locked limits file (``tests/test_spec.py``). Step 7, the MIM scaling and
+       locked limits file (``tests/test_spec.py``, with the cases
+       ``corner_other_process``, ``corner_other_res`` and
+       ``corner_nominal_cap``). Step 7, the MIM scaling and
        the worst-corner selection test with unequal values, and step 9, the
        ratio table at ss 125 °C, are not built yet.
    * - R12
@@ -445,7 +451,9 @@ each output the three cases are:
 
 The figures come from ``python3 tests/cases/issue6/charge_sharing.py``, which
 solves the charge balance exactly and runs an ngspice transient of the same
-stage with ideal switches and no OTA. The two agree within 1 uV. A bench that
+stage with ideal switches and no OTA. The script holds the two within 1 mV
+and prints each difference. Run with ngspice 45 for the third review's
+repairs, it printed 0.025 uV at most (D = 0). A bench that
 measures D = +1 at Vin = 0.5 V asks the OTA for only 58 % of the step and can
 pass a slow OTA. D = −1 at Vin = 0 lies at the edge of what the 1.5-bit
 redundancy corrects (a comparator offset of Vref/4) and leaves 96.5 % of the

@@ -62,8 +62,7 @@ def main():
         agree = abs(spice - float(exact)) <= 1e-3
         failed += not agree
         checks += 1
-        if not agree:
-            print(f"{name}: ngspice and the charge balance differ by {abs(spice - float(exact)) * 1e3:.2f} mV")
+        print(f"{name}_difference_uv = {abs(spice - float(exact)) * 1e6:.3f}{'' if agree else '  (more than 1 mV)'}")
 
     # the measured phase must be the case that leaves the ota the largest step
     largest = max(CASES, key=lambda case: float(RESIDUE - after_edge(case[1], case[2])))

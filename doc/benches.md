@@ -203,7 +203,7 @@ The replica offset of 50 mV raises the settled common-mode error by 99 mV, twice
 
 ### Checks
 
-`tests/test_mdac_mc.py` splices the bench's parameters and control section into `tests/cases/mdac_mc/levels.spice`, whose sources hold `cmfb`, `cmref` and the outputs at levels chosen so that s is 0.2, −2 and −4 mV at the three φ1 ends, the common mode 25 and 26.2 mV above `vcm` and the differential output 0.6 mV. The printed shift is −7.1138 mV and the figures 0.3, 26.2 and 1.2 mV, as computed by hand. The tests also read a common mode below `vcm` as its magnitude, and fail a run that ends before the reading or a probe that ends before its second period. Two cases check that the study's replica edit finds exactly one device.
+`tests/test_mdac_mc.py` splices the bench's parameters and control section into `tests/cases/mdac_mc/levels.spice`, whose sources hold `cmfb`, `cmref` and the outputs at levels chosen so that s is 0.2, −2 and −4 mV at the three φ1 ends, the common mode 25 and 26.2 mV above `vcm` and the differential output 0.6 mV. The printed shift is −7.1138 mV and the figures 0.3, 26.2 and 1.2 mV, equal to the hand calculation. The tests also read a common mode below `vcm` as its magnitude, and fail a run that ends before the reading or a probe that ends before its second period. Two cases check that the study's replica edit finds exactly one device.
 
 ### Results
 

@@ -43,7 +43,7 @@ Each run of a bench has a budget on one core. The times below are single runs of
 
 | bench | budget | measured | points |
 |---|---|---|---|
-| `ac` | 15 s | 10.6 s at tt 27 °C | one |
+| `ac` | 15 s | 13.8 and 14.1 s at tt 27 °C, at commit b912b06 | one, twice |
 | `mdac` | 30 s | 22.9 s at tt 27 °C, 26.5 s at ss 125 °C, 27.5 s at tt −40 °C | three |
 | `loop` | 15 s | 10.4 to 13.7 s, slowest ss 27 °C | nine |
 | `swing` | 25 s | 17.9 to 23.4 s at ss −40 °C in five runs, 16.3 and 19.9 s at tt −40 °C, 25.7 s once with another run on the next core | two |

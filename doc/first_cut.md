@@ -1,6 +1,6 @@
 # First-cut sizes of the telescopic OTA
 
-The first cut of the gain-boosted telescopic OTA is sized by hand from a few ngspice operating points, before the tool's models and gm/ID tables exist. Its sizes are in `design/telescopic_ota/sizes.toml`. The topology follows the thesis (Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters), section 4.7, with the symmetric-load switched-capacitor CMFB of section 4.3 and the booster placement of section 4.6.
+The sizes of the first cut of the gain-boosted telescopic OTA come from the hand calculation below, which rests on a few ngspice operating points and predates the tool's models and gm/ID tables. Its sizes are in `design/telescopic_ota/sizes.toml`. The topology follows the thesis (Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters), section 4.7, with the symmetric-load switched-capacitor CMFB of section 4.3 and the booster placement of section 4.6.
 
 Every transistor is built from one unit finger, 12 um wide for both `nfet_01v8` and `pfet_01v8`, and is sized by its finger count and length only. The netlist writes each device as `w=12 nf=1 m=fingers`. The first cut was drawn with 4 um fingers. At the layout step the unit went to 12 um, because the extracted netlist of 383 fingers cost too much to simulate, and the cell now has 160. The finger counts were divided by three or rounded, so that the main-branch devices keep their width and every device keeps its current density at the new bias unit. A 12 um finger and every multiple of it lie in the kit's widest model bin (W from 7 to 100 um), which the gm/ID tables also use.
 
