@@ -52,8 +52,10 @@ Other targets serve while designing.
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `polesize/models/` | the thesis's models, each derived in sympy and evaluated in NumPy |
 | `doc/` | first-cut hand calculation, gm/ID tables, models, layout, testbenches, CI budget, design review |
-| `doc/layout/` | the closed-loop step probe and the node-group study of the extracted capacitance |
-| `doc/models/` | behavioural ngspice decks that check the settling and CMFB models |
+| `doc/layout/` | the closed-loop step probe, the node-group study of the extracted capacitance and the wire-resistance runs |
+| `doc/models/` | behavioural ngspice decks that check the settling and CMFB models, and the script that prints the model figures no test prints |
+| `doc/gmid_tables/` | the wider lookup probe of the gm/ID tables and the table figures that `doc/gmid_tables.md` quotes |
+| `doc/ci_budget/` | the spread of run times of the same deck on one core |
 | `doc/benches/` | the runs behind `doc/benches.md`: longer starts, held and free residue, time step, the chart of the measured phase, the second simulation of the loop gain, the convergence runs of `mdac_mc`, and the hand checks of `swing` and `noise` |
 | `doc/figures/` | gm/ID and model charts and the layout picture, each with a note that names its source, written by `make plots` |
 | `tests/` | unit tests, their case files and fault patches |

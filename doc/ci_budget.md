@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit b912b06, after step 6 of the order of work and the first repairs of the third review, on a machine with 8 cores of an Intel Xeon at 2.0 GHz.
+CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit b912b06, after step 6 of the order of work and the first repairs of the third review, on a machine with 8 cores of an AMD EPYC (as `lscpu` names it).
 
 ## Whole run
 
@@ -77,10 +77,10 @@ CI sweeps only the tt 27 °C point again (`make rebuilt`), one process on one co
 
 ## Operating point on the extracted netlist
 
-At step 3 ngspice's own start failed on the first cut's extracted netlist at two to five of the nine points, and the `ac` bench was a command that first solved the netlist with its wire resistors shorted. On this layout the shorted netlist failed too, at seven of nine points, while the same bench with 1 GΩ resistors in place of its 1 GH inductors converged at all nine points by dynamic gmin stepping. The `ac` bench is therefore a plain deck again. A run whose operating point falls back to ngspice's transient start lands in a state without gain, where the measure of the unity-gain frequency fails and voids the run.
+At step 3 ngspice's own start failed on the first cut's extracted netlist at two to five of the nine points, and the `ac` bench was a command that first solved the netlist with its wire resistors shorted. On the present layout (commit 8587ca4) the shorted netlist failed too, at seven of nine points, while the same bench with 1 GΩ resistors in place of its 1 GH inductors converged at all nine points by dynamic gmin stepping. These runs were made once at step 4 (commit f1a88b2) with a command bench that is no longer in the tree, and they are not repeated here. The `ac` bench is therefore a plain deck again. A run whose operating point falls back to ngspice's transient start lands in a state without gain, where the measure of the unity-gain frequency fails and voids the run.
 
 ## Risks for the next steps
 
-The step probe's cost varied by up to half between runs of the same deck on this machine, so an `mdac` run at 25 s leaves little room within 30 s, and four fault entries rerun it at nine points. Its deck must keep the 50 ps maximum step and the short save list of the plan.
+`doc/ci_budget/run_spread.py` runs the step probe and the `mdac` bench three times each, in turn on one core, at tt 27 °C on the RC netlist. On 2026-12-21, on the layout of commit b912b06 and an eight-core AMD EPYC machine, two passes gave 10.4 to 24.8 s for the step probe and 13.3 to 32.5 s for an `mdac` run, with the same count of Newton iterations in every run (1777 and 4026). The time of the same deck varies by a factor of up to 2.4 on this machine, so an `mdac` run can exceed its 30 s budget on a slow pass, and four fault entries rerun it at nine points. Its deck must keep the 50 ps maximum step and the short save list of the plan.
 
 The `swing` and `mdac_mc` runs sit close to their budgets, and each has overrun once (`polesize:misses:swing_cost`, `polesize:misses:mdac_mc_cost`). A resize that adds fingers on a supply net raises both by the growth of the RC netlist, so their counts of Newton iterations are worth recording with every resize. The 40 samples of `mdac_mc` are the largest single item of the spec check, about 40 runs of 11 to 15 s on two cores.

@@ -49,7 +49,7 @@ Two devices of equal and even finger count are placed as A (n/2), B (n), A (n/2)
 
 | figure | first cut | this layout |
 |---|---|---|
-| device instances in the RC netlist | 403 | 176 |
+| device instances in the RC netlist (`grep -c "^X"`) | 403 | 174 |
 | device terminals on `vss` / `vdd` | 278 / 347 | 120 / 147 |
 | resistor pieces of `vss` / `vdd` | 651 / 551 | 213 / 220 |
 | wiring resistors | 35 086 | 7 609 |
@@ -97,7 +97,7 @@ On the schematic the step settles in 7.94 ns at tt 27 °C. On the RC netlist the
 
 The first cut lost most of its time on the cascode sources and the booster nodes, which set the doublet of the gain-boosting loop, and the output load explained about a fifth, as the second review found (R16). On this layout the cascode sources cost almost nothing, because the sensing devices sit beside the cascodes and the sources of MNC and MPC are shared inner columns. The booster nodes still cost 1.6 to 2.3 ns, and the coupling between the two sides of each booster output (`gn1` to `gn2` 20.2 fF) is the largest among them. The groups do not add up, because the last crossing of a 1 mV band moves by whole cycles of the ringing.
 
-The wire resistance adds 2.1 ns at tt 27 °C on this layout (12.26 ns against 10.21 ns with every wire shorted) and 0.3 ns at ff 125 °C. Keeping the resistance of one group of nets and shorting the rest, or shorting one group and keeping the rest, moved the time by 0.06 to 0.4 ns per group (supplies, booster nodes, sensing nodes `dn` and `dp`, main branch, bias, CMFB capacitors); shorting every signal net's wires gave 10.61 ns. These runs were made once with throw-away netlists and are not part of the project. The step still rings by 110 to 250 mV, so the settling time is a matter of the booster placement and the phase margin of the sizing step, with the capacitance of each node group as its input (R16).
+`doc/layout/wire_resistance.py` runs the same step with the wire resistors of some nets shorted and every capacitor and junction kept, and writes `doc/layout/wire_resistance.txt` in about 2 minutes on one core. The wire resistance adds 2.1 ns at tt 27 °C on this layout (12.26 ns against 10.21 ns with every wire shorted) and 0.3 ns at ff 125 °C. Shorting the wires of one group of nets and keeping the rest saves 0.37 ns on the supplies, 0.26 ns on the booster nodes, 0.21 ns on the main branch and 0.06 ns on the sensing nodes `dn` and `dp`, and nothing on the bias and CMFB nets. Kept alone, the wires of the booster nodes add 1.45 ns to the shorted netlist and those of the sensing nodes 1.21 ns, while those of the supplies add 0.40 ns and the other groups change it by 0.1 ns or less. Shorting every net but `vdd` and `vss` gives 10.61 ns. The step still rings by 110 to 250 mV, so the settling time is a matter of the booster placement and the phase margin of the sizing step, with the capacitance of each node group as its input (R16).
 
 ## Cost of a transient run
 
@@ -117,7 +117,7 @@ The cost is the `Transient analysis time` that ngspice reports for the 31 ns ste
 
 The runs were made one at a time on core 0 of an eight-core Intel Xeon at 2.0 GHz, in two or three passes over the nine points, and the same run varied by up to half between passes. `make step CORNER=tt TEMP=27` runs one of them. Each took 1 718 to 1 814 Newton iterations at 641 time points. The slowest point, tt 27 °C, costs 0.31 s per ns as the median of its three runs and 0.38 s per ns at worst, against the budget of 0.3 s per ns, so the budget is not met and stands as `polesize:misses:step_cost`. The first cut took 40.2 s at ss 125 °C (1.30 s per ns) and the schematic 0.43 s (0.014 s per ns).
 
-In ngspice's own breakdown of one run at tt 27 °C, 46 % of the time went to evaluating the 176 devices and 40 % to factoring the matrix, whose cost is set by the dense resistor blocks of `vss` and `vdd`. Both fell with the wider unit finger, which divided the device count and the supply terminals by about 2.3, and with the shared diffusion. A dummy at each end of every row would add 10 devices and about 40 supply terminals, which is why only the matched rows have them.
+In ngspice's own breakdown of one run at tt 27 °C, 46 % of the time went to evaluating the 174 devices and 40 % to factoring the matrix, whose cost is set by the dense resistor blocks of `vss` and `vdd`. Both fell with the wider unit finger, which divided the device count and the supply terminals by about 2.3, and with the shared diffusion. A dummy at each end of every row would add 10 devices and about 40 supply terminals, which is why only the matched rows have them.
 
 ## Operating point
 

@@ -50,7 +50,7 @@ Charge is shared at the φ2 edge before the OTA acts. Charge conservation on the
 | tail current for 6.5 ns, same case | 0.490 mA | 155.1 uA, which settles in 20.52 ns |
 | 0.9649 V step at 0.55 mA, β = 0.4545, C_Leff = 1.2955 pF | 5.643 ns | 1.874 ns |
 
-The model is compared with `doc/models/settling_tanh.spice`, a behavioural testbench of the flip-around stage with that capacitor network, ideal switches and a tanh transconductor that delivers ±(I_tail/2)·tanh(gm·v_id/I_tail) to the outputs. It has no output conductance, so the output settles to the ideal residue of +0.5 V. The settling time runs from the φ2 edge to the last instant at which the differential output is more than 1 mV from +0.5 V, read by `.meas` and again by the test from the raw file.
+The model is compared with `doc/models/settling_tanh.spice`, a behavioural testbench of the flip-around stage with that capacitor network, ideal switches and a tanh transconductor that delivers ±(I_tail/2)·tanh(gm·v_id/I_tail) to the outputs. It has no output conductance, so the output settles to the ideal residue of +0.5 V. The settling time runs from the φ2 edge to the last instant at which the differential output is more than 1 mV from +0.5 V, read by `.meas` and again by the test from the raw file. `doc/models/figures.py` runs the testbench at both currents of the table below.
 
 | tail current | testbench | model | model against testbench |
 |---|---|---|---|
@@ -78,7 +78,7 @@ The planned 1 pF (a side of 22.2 um) has a ratio sigma of 0.179 %, and at 3 sigm
 
 `capacitor_scaling` (thesis section 3.4.2). Each stage's sampling capacitance C_k (Cs + Cf per side) is the previous one divided by the scaling factor s. At a fixed closed-loop time constant τ a stage with gain G needs gm = C_Leff/(β·τ), and with the next stage's sampling capacitance as its load the derivation gives gm·τ = C_k·(G/s + 1 − 1/G), without OTA input capacitance. This is the bracket of equation 3.24 with G = 2^n and s = 2^(n·x). `transconductance` keeps the input capacitance as an input.
 
-The power figure adds the stages' gm at equal input-referred kT/C noise. The noise of stage k is referred to the input through G^(2(k−1)), so the first stage's capacitance grows by the sum of (s/G²)^(k−1), and the figure is the bracket times that sum times the sum of s^−(k−1), relative to a chain without scaling. For an endless chain with G = 2 it goes as (s + 4)/((s − 1)(4 − s)), least at s = sqrt(40) − 4 = 2.32. For eight stages after the first it is least at s = 2.38 (figure 0.210), and scaling by the stage gain of 2 costs 6 % more (figure 0.223). This agrees with the thesis's conclusion that the best factor is close to the stage gain. `stage_capacitors` lists the capacitances of the following stages with a floor.
+The power figure adds the stages' gm at equal input-referred kT/C noise. The noise of stage k is referred to the input through G^(2(k−1)), so the first stage's capacitance grows by the sum of (s/G²)^(k−1), and the figure is the bracket times that sum times the sum of s^−(k−1), relative to a chain without scaling. For an endless chain with G = 2 it goes as (s + 4)/((s − 1)(4 − s)), least at s = sqrt(40) − 4 = 2.32. For a chain of eight stages, the first among them, it is least at s = 2.38 (figure 0.210), and scaling by the stage gain of 2 costs 6 % more (figure 0.223). With eight stages after the first it is least at s = 2.36 (figure 0.188), and 2 again costs 6 % more. This agrees with the thesis's conclusion that the best factor is close to the stage gain. `stage_capacitors` lists the capacitances of the following stages with a floor.
 
 ## Gain boost
 
@@ -88,7 +88,7 @@ r_out = 1/gds1 + 1/gds2 + ((1 + A1)·gm2 + gmb2)/(gds1·gds2),
 
 whose leading term is (1 + A1)·gm2/(gds2·gds1). This agrees with equation 4.24 when gmb2 is left out. The input device's gm1 does not appear in it. The OTA's DC gain is gm1 times the NMOS and PMOS sides in parallel, and `a1_needed` solves the quadratic for the least booster gain shared by both sides.
 
-With gm = 4 mS and gm/gds = 15 on every device, 70 dB asks A1 = 27.0. Read as r_out, equation 4.14 as printed would ask A1 = 7030. For the first cut at tt 27 °C the derivation gives 4.79 MΩ on the NMOS side and 30.7 MΩ on the PMOS side, against 4.8 and 30.6 MΩ in the hand calculation of the first cut.
+With gm = 4 mS and gm/gds = 15 on every device, 70 dB asks A1 = 27.0. Read as r_out, equation 4.14 as printed would ask A1 = 7030. For the first cut at tt 27 °C the derivation gives 4.71 MΩ on the NMOS side and 29.5 MΩ on the PMOS side, against 4.7 and 29.4 MΩ in the hand calculation of `doc/first_cut.md`. The 4 um cut gave 4.79 and 30.7 MΩ, against 4.8 and 30.6 MΩ by hand.
 
 ## Booster placement
 
@@ -139,7 +139,7 @@ Every check below runs in `make check` with the unit tests.
 
 Each module's tests also feed it NaN, infinite, negative, zero and non-numeric inputs, which must raise `ModelError` naming the input.
 
-`make plots` draws `doc/figures/inl_vs_gain.png` and `doc/figures/settling_vs_tail.png` from these models, each with a note that names what it shows.
+`make plots` draws `doc/figures/inl_vs_gain.png` and `doc/figures/settling_vs_tail.png` from these models, each with a note that names what it shows. `build/venv/bin/python doc/models/figures.py` prints the figures of this page that no unit test prints, from the models and the tanh testbench, in about 5 s.
 
 ## Where the thesis text differs
 
