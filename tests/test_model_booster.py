@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 import sympy as sp
 
-from polesize.models import ModelError, booster
+from polesize.models import ModelError, booster, booster_loop
 
 BETA = 0.45
 OMEGA5 = 4e-3 / 1.3e-12
@@ -144,3 +144,27 @@ def test_bad_helper_input_fails_with_its_name(name, call):
 def test_worst_of_nothing_or_of_something_else_fails(placements):
     with pytest.raises(ModelError, match="placements"):
         booster.worst(placements)
+
+
+LOOP = dict(gm2=4e-3, gmb2=0.6e-3, gds2=0.1e-3, gds1=0.3e-3, c_x=100e-15, gm_shift=0.5e-3, c_d=50e-15, gm_pair=0.5e-3,
+            gm_mirror=1e-3, c_m=20e-15, g_out=10e-6, c_g=100e-15)
+
+
+def test_loop_placement_reads_omega4_from_the_booster_loop():
+    loop = booster_loop.loop(**LOOP)
+    result = booster.loop_placement(BETA, OMEGA5, loop, OMEGA6)
+    assert result == booster.placement(BETA, OMEGA5, loop.unity_gain, OMEGA6)
+    assert result.holds and result.omega4 == loop.unity_gain
+
+
+def test_loop_placement_fails_for_a_loaded_booster_output():
+    # a fourfold c_g takes ω4 from 3.7e9 to 0.99e9 rad/s, below β·ω5 = 1.3846e9 rad/s
+    loop = booster_loop.loop(**{**LOOP, "c_g": 400e-15})
+    assert loop.unity_gain < LOWER
+    assert booster.loop_placement(BETA, OMEGA5, loop, OMEGA6).fails == "lower"
+
+
+@pytest.mark.parametrize("loop", [3e9, None, "loop", LOOP])
+def test_loop_placement_refuses_anything_but_a_loop(loop):
+    with pytest.raises(ModelError, match="loop"):
+        booster.loop_placement(BETA, OMEGA5, loop, OMEGA6)

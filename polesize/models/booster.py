@@ -3,7 +3,8 @@
 The thesis (Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters), section 4.6, inequality 4.27:
 β·ω5 < ω4 < ω6, with ω5 the unity-gain frequency of the main amplifier, ω4 that of the booster and ω6 the main
 amplifier's second pole at the cascode source (section 4.5, equation 4.21). Both inequalities are strict, so a
-booster exactly at a bound fails. Frequencies are in rad/s.
+booster exactly at a bound fails. Frequencies are in rad/s. loop_placement reads ω4 from the booster's own loop
+(booster_loop), which unity_gain only estimates.
 """
 
 import functools
@@ -11,6 +12,7 @@ from dataclasses import dataclass
 
 import sympy as sp
 
+from .booster_loop import Loop
 from .common import ModelError, check_unit, number, numeric, positive, scalar
 
 UNITS = {"gm": "S", "load": "F", "omega": "rad/s", "s": "rad/s", "v_in": "V", "v_out": "V", "gm2": "S",
@@ -148,6 +150,13 @@ def placement(beta, omega5, omega4, omega6):
         fails = None
         message = f"ω4 lies inside the window ({bounds}), margins {lower_margin:.4g} and {upper_margin:.4g}."
     return Placement(lower, omega6, omega4, fails is None, fails, factor, lower_margin, upper_margin, message)
+
+
+def loop_placement(beta, omega5, loop, omega6):
+    """Inequality 4.27 with ω4 the unity-gain frequency of LOOP, a booster_loop.Loop."""
+    if not isinstance(loop, Loop):
+        raise ModelError(f"loop must be a booster loop, got {loop!r}")
+    return placement(beta, omega5, loop.unity_gain, omega6)
 
 
 def worst(placements):
