@@ -107,10 +107,14 @@ Findings
        ``final_error_mv``, and the tool predicts the faulted settling time.
      - ``mdac`` prints ``final_error_mv``, and the project's row
        ``final_error`` holds it within ±1.95 mV at the nine points (0.66 to
-       0.79 mV on the first cut). The fault patches at zero and at a tenth
-       (step 7) and the prediction of the faulted settling time are not built
-       yet, so the two fault entries on ``settling`` and ``final_error``
-       stay pending.
+       0.79 mV on the first cut). The patch at a tenth
+       (``tests/faults/booster_bias_tenth.patch``) cuts the four booster
+       tails to 5.5 and 5.6 uA. In a patched copy ``signoff sim`` of ``mdac``
+       at tt on the RC netlist read 15.2 to 17.9 ns of settling and 0.81 to
+       0.88 mV of final error, so the ``final_error`` entry is not caught,
+       and the ``settling`` entry cannot show while the row fails without
+       the patch. Both stay pending. The patch at zero and the prediction of
+       the faulted settling time are not built yet.
    * - R5
      - A booster input pair at a quarter width keeps about half its gm, so the
        DC gain falls by only 3.7 to 6.4 dB and the fault flips its row only in
