@@ -10,6 +10,7 @@ The benches run the cell `telescopic_ota` in the circuit that it serves, the fir
 | `swing` | `benches/swing.spice`, with `doc/benches/swing_check.py` | `swing_vpp`, `swing_low_v`, `swing_high_v`, `swing_peak_db`, `swing_end_low_v`, `swing_end_high_v` |
 | `mdac_mc` | `benches/mdac_mc.spice` | `offset_mv`, `cm_error_mv`, `cm_drift_mv`, `cmfb_shift_mv` |
 | `noise` | `benches/noise.spice`, with `doc/benches/noise_check.py` | `input_nv_rthz`, `input_1khz_nv_rthz`, `gain_1khz_db` |
+| `booster` | command bench `benches/booster.py` with `benches/booster.spice` (`doc/boosters.md`) | `pm_n_deg`, `pm_p_deg`, `ugf_n_mhz`, `ugf_p_mhz`, `crossover_mhz`, `pm_main_deg`, `ugf_n_ratio`, `ugf_p_ratio` |
 
 ## The `mdac` bench
 
@@ -102,7 +103,7 @@ The step slews for about 4 ns, at 235 to 305 V/us, passes its settled value, ove
 wrote doc/figures/mdac_step.png
 wrote doc/figures/mdac_step.txt
 
-The booster outputs show the cause, as the closed-loop step probe of `doc/layout.md` showed before. During the slew the input device on one side turns off, and the NMOS booster of that side pulls its cascode gate `gn2` from its settled 1.15 to 1.34 V down to 0.32 to 0.74 V, while `gn1` falls by only 0.16 to 0.18 V. `booster_dip_mv` is 593 to 830 mV. `gn2` returns and overshoots its level about 6 ns after the edge, and meanwhile the other side drives the output past its final value. The four booster outputs are back within 5 mV only 8.8 to 11.3 ns after the edge. The ring that follows is that of the booster loops. The plan gives them 33 to 38° of phase margin from loop-gain runs made at its third review, and the `booster` bench that would measure it here at every point is not built yet (step 7). The overshoot is largest at −40 °C and smallest at 125 °C, and the settling time is longest at ss 125 °C, where the slew is slowest and the booster recovery longest.
+The booster outputs show the cause, as the closed-loop step probe of `doc/layout.md` showed before. During the slew the input device on one side turns off, and the NMOS booster of that side pulls its cascode gate `gn2` from its settled 1.15 to 1.34 V down to 0.32 to 0.74 V, while `gn1` falls by only 0.16 to 0.18 V. `booster_dip_mv` is 593 to 830 mV. `gn2` returns and overshoots its level about 6 ns after the edge, and meanwhile the other side drives the output past its final value. The four booster outputs are back within 5 mV only 8.8 to 11.3 ns after the edge. The ring that follows is that of the booster loops, which the `booster` bench measures at 33.9 to 41.7° (NMOS) and 34.2 to 42.3° (PMOS) of phase margin over the nine points (`doc/boosters.md`). The overshoot is largest at −40 °C and smallest at 125 °C, and the settling time is longest at ss 125 °C, where the slew is slowest and the booster recovery longest.
 
 The switches are not the limit. At tt 27 °C the step with a 20 ps time step settles within 0.02 ns of the 50 ps run, the φ2 switches carry the gate 1.67 V above the level they pass, and the output reaches −0.465 V 0.15 ns after the edge, the level of charge sharing alone (second review, charge-sharing case). The limits of the design are therefore those of the booster step (step 7 of the plan): a keep-alive current that keeps the NMOS booster loop closed while its input device is off, and the booster placement. The stretch row `slew_rate` misses at ss. The supply current, and with it the tail current, is within 4 % of tt there, while the MIM capacitors of Cs, Cf and CL are 12 % larger at the high capacitor corner of ss, and the slew rate falls by 9 % (264.7 to 240.6 V/us at 27 °C).
 
