@@ -147,7 +147,7 @@ def test_worst_of_nothing_or_of_something_else_fails(placements):
 
 
 LOOP = dict(gm2=4e-3, gmb2=0.6e-3, gds2=0.1e-3, gds1=0.3e-3, c_x=100e-15, gm_shift=0.5e-3, c_d=50e-15, gm_pair=0.5e-3,
-            gm_mirror=1e-3, c_m=20e-15, g_out=10e-6, c_g=100e-15)
+            gm_mirror=1e-3, c_m=20e-15, g_out=10e-6, c_g=100e-15, c_gs=0.0)
 
 
 def test_loop_placement_reads_omega4_from_the_booster_loop():
