@@ -8,7 +8,7 @@ findings (R1 to R13) on the plan's normal operation, its limits and mode
 changes, and its budgets, each raised before any design work. They are kept
 here with the test or run of this project that covers each.
 
-The project has finished step 6 of the order of work. The OTA exists as the
+The project has finished step 6 of the order of work and the booster bench and models of step 7. The OTA exists as the
 first-cut sizes of ``doc/first_cut.md`` at a unit finger width of 12 um, a
 netlist written by ``polesize netlist``, a Magic layout with common-centroid
 pairs and a guard ring per device group (``doc/layout.md``), and the ``ac``,
@@ -322,6 +322,84 @@ runs and the order in which sizing reads the layout.
        of V_GS and 0.19 % of gm at worst. The replica is one 12 um finger of
        MP, and the first cut's operating points were run again
        (``doc/first_cut.md``).
+
+Third round of findings
+-----------------------
+
+The third round was written on the plan as revised after the extracted first
+cut settled late and rang, and it added the booster step (step 7). Its
+measurements of the extracted first cut are made again here with the
+project's own benches. Its trial fixes (keep-alive sinks, larger tails,
+shorter booster devices) belong to the redesign and were not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R19
+     - Compensation at the booster output pushes its unity-gain frequency
+       below the window of inequality 4.27, because it leaves the second pole
+       in place.
+     - high
+     - The booster loop is sized by its second pole, and an output capacitor
+       is only a trim inside the window. The runs after the review found the
+       second pole at the sensing node and kept the placement rule as a
+       binding row and the margin as a stretch row of 45°.
+     - The ``booster`` bench at the nine points (``doc/boosters.md``): the
+       NMOS loops cross at 300.8 to 405.6 MHz with 33.9 to 41.7°, the PMOS
+       loops at 208.6 to 301.0 MHz with 34.2 to 42.3°, 1.33 to 2.42 times the
+       main crossover. ``doc/benches/booster_study.py poles`` puts the second
+       pole at ``dn`` and ``dp``. The booster loop model meets the bench at
+       tt 27 °C within 1.6 and 4.0 % and 5.4 and 2.2°
+       (``doc/boosters/model_check.py``). The sizing for the margin belongs
+       to the redesign.
+   * - R20
+     - A cascode cannot keep current while its input device is off, and a
+       clamp near the operating point costs the DC-gain row.
+     - high
+     - A keep-alive current above the sensing current flows from each NMOS
+       cascode source to ``vss``, and the replica carries it.
+     - ``booster_dip_mv`` of ``mdac`` reads 593 to 830 mV at the nine points
+       on the first cut, which has no keep-alive sink. The recovery model
+       gives the keep-alive rule (``keep_alive_needed``) and its tests hold
+       the review's 20 and 40 uA cases against the 29 uA sensing current.
+       The sink itself belongs to the redesign.
+   * - R21
+     - A deck cannot break the booster loop on the RC netlist.
+     - high
+     - ``booster`` is a command bench that moves the booster output
+       terminals onto probe pins of its own copy of the netlist.
+     - ``tests/test_booster.py`` (18 cases: a missing net, a net without
+       the booster devices, a garbled netlist, one terminal too many or too
+       few, a finger of the wrong length, and a hand-written RC netlist with
+       the probe placed as expected), and the bench in ``signoff run``.
+   * - R22
+     - Goals cannot read per-corner bench figures, and a bench that no row
+       uses is not run.
+     - medium
+     - The booster figures are rows of the project's configuration: the
+       placement ratios binding, the margins and the recovery stretch.
+     - ``signoff run`` lists ``booster_placement_n`` and
+       ``booster_placement_p`` (1.33 to 2.42, met), ``booster_margin_n`` and
+       ``booster_margin_p`` (missed, ``polesize:misses:booster_margin``) and
+       ``booster_recovery`` (missed, ``polesize:misses:booster_recovery``)
+       at the nine points.
+   * - R23
+     - A slower booster recovers too late for the settling row, and a 10 mV
+       recovery band is 1.1 mV at the output.
+     - medium
+     - ``booster_recovery_ns`` uses a 5 mV band and a stretch row of 6 ns.
+     - ``booster_recovery_ns`` reads 8.8 to 11.3 ns at the nine points. The
+       recovery model reproduces the review's first three figures (4.9, 8.9
+       and 10.4 ns) with inputs that the review does not state, but gives
+       2.9 ns where the review expects about 4 ns with the keep-alive, and
+       against the bench at tt 27 °C it gives 6.47 ns for 9.49 ns, a miss
+       that stays listed (``polesize:misses:booster_recovery_model``).
 
 Second review of the plan
 -------------------------

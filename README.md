@@ -2,7 +2,7 @@
 
 polesize-ota sizes the residue amplifier of a 1.5-bit pipeline ADC stage on SKY130 1.8 V devices, with the power-reduction models of the thesis Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters (chapters 3 and 4). Every block it sizes is drawn in Magic and proven in ngspice, Magic, netgen and `signoff`. The first block is a gain-boosted telescopic OTA with a switched-capacitor CMFB, for a 50 MS/s MDAC stage, signed off at tt, ss and ff from −40 to 125 °C.
 
-At this stage the OTA's sizes come from the first-cut calculation of `doc/first_cut.md`. The tool writes its netlist and the device list that the layout script reads, the layout places the matched pairs common-centroid with a guard ring around every device group (`doc/layout.md`), and `signoff` judges the layout and six testbenches on the extracted netlist (`doc/benches.md`). At the nine PVT points it runs the open-loop `ac` bench, the `mdac` bench, which runs the OTA in the 50 MS/s flip-around MDAC with clock-boosted kit switches and recomputes its settling time in NumPy, the `loop` bench, which measures the loop gain of the amplify phase with a loop-gain probe, and the `swing` bench, which measures the gain at 21 output levels. The `noise` bench gives the input-referred noise at 10 MHz, and the `mdac_mc` bench runs a short MDAC sequence at tt 27 °C with the 40 mismatch samples of the specification. The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
+At this stage the OTA's sizes come from the first-cut calculation of `doc/first_cut.md`. The tool writes its netlist and the device list that the layout script reads, the layout places the matched pairs common-centroid with a guard ring around every device group (`doc/layout.md`), and `signoff` judges the layout and seven testbenches on the extracted netlist (`doc/benches.md`). At the nine PVT points it runs the open-loop `ac` bench, the `mdac` bench, which runs the OTA in the 50 MS/s flip-around MDAC with clock-boosted kit switches and recomputes its settling time in NumPy, the `loop` bench, which measures the loop gain of the amplify phase with a loop-gain probe, the `swing` bench, which measures the gain at 21 output levels, and the `booster` bench, which breaks the four booster loops inside the cell and measures their loop gain beside that of the main loop (`doc/boosters.md`). The `noise` bench gives the input-referred noise at 10 MHz, and the `mdac_mc` bench runs a short MDAC sequence at tt 27 °C with the 40 mismatch samples of the specification. The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
 
 ## Set-up
 
@@ -48,15 +48,16 @@ Other targets serve while designing.
 | `layout/telescopic_ota.tcl` | Magic script that draws the block into `build/gds` and `build/lef` |
 | `layout/check_guard_ring.py`, `layout/floorplan.py` | KLayout scripts: the guard-ring check and the layout picture |
 | `data/gmid/` | gm/ID tables, one compressed NumPy file per corner and temperature, written by `make tables` |
-| `benches/` | ngspice testbenches that `signoff` runs, and the NumPy post script of `mdac` |
+| `benches/` | ngspice testbenches that `signoff` runs, the NumPy post script of `mdac`, and the script of the `booster` command bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `polesize/models/` | the thesis's models, each derived in sympy and evaluated in NumPy |
-| `doc/` | first-cut hand calculation, gm/ID tables, models, layout, testbenches, CI budget, design review |
+| `doc/` | first-cut hand calculation, gm/ID tables, models, layout, testbenches, boosters, CI budget, design review |
 | `doc/layout/` | the closed-loop step probe, the node-group study of the extracted capacitance and the wire-resistance runs |
+| `doc/boosters/` | the booster loop and recovery models held against the benches at tt 27 °C |
 | `doc/models/` | behavioural ngspice decks that check the settling and CMFB models, and the script that prints the model figures no test prints |
 | `doc/gmid_tables/` | the wider lookup probe of the gm/ID tables and the table figures that `doc/gmid_tables.md` quotes |
 | `doc/ci_budget/` | the spread of run times of the same deck on one core |
-| `doc/benches/` | the runs behind `doc/benches.md`: longer starts, held and free residue, time step, the chart of the measured phase, the second simulation of the loop gain, the convergence runs of `mdac_mc`, and the hand checks of `swing` and `noise` |
+| `doc/benches/` | the runs behind `doc/benches.md`: longer starts, held and free residue, time step, the chart of the measured phase, the second simulation of the loop gain, the convergence runs of `mdac_mc`, the hand checks of `swing` and `noise`, and the node study of the booster loops |
 | `doc/figures/` | gm/ID and model charts and the layout picture, each with a note that names its source, written by `make plots` |
 | `tests/` | unit tests, their case files and fault patches |
 

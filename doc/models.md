@@ -92,7 +92,7 @@ With gm = 4 mS and gm/gds = 15 on every device, 70 dB asks A1 = 27.0. Read as r_
 
 ## Booster placement
 
-`booster` (thesis section 4.6, inequality 4.27). The booster's unity-gain frequency ω4 must lie above the closed-loop bandwidth β·ω5 and below the main amplifier's second pole ω6, both strictly. `unity_gain(gm, load)` derives gm/C from a transconductor into a capacitor and gives ω5 (gm1/C_Leff) and ω4 (the booster's gm over its output load). `cascode_pole(gm2, gmb2, c_node)` gives ω6 from the cascode-source node with gate, body and drain at AC ground, (gm2 + gmb2 + gds1 + gds2)/C_nc, with the gds terms dropped as in equation 4.21. It assumes the booster's gain is below 1 at ω6 and leaves out the booster's own second pole.
+`booster` (thesis section 4.6, inequality 4.27). The booster's unity-gain frequency ω4 must lie above the closed-loop bandwidth β·ω5 and below the main amplifier's second pole ω6, both strictly. `unity_gain(gm, load)` derives gm/C from a transconductor into a capacitor and gives ω5 (gm1/C_Leff). For ω4 the booster loop model of `doc/boosters.md` is used, because even with every inner pole far away the booster's ω4 is (gm2/G)·gm_pair/C_g, with G the conductance at the cascode source, so gm/C reads it high by G/gm2 (about 1.25). `loop_placement(beta, omega5, loop, omega6)` applies the rule with ω4 taken from that model. `cascode_pole(gm2, gmb2, c_node)` gives ω6 from the cascode-source node with gate, body and drain at AC ground, (gm2 + gmb2 + gds1 + gds2)/C_nc, with the gds terms dropped as in equation 4.21. It assumes the booster's gain is below 1 at ω6 and leaves out the booster's own second pole.
 
 `placement(beta, omega5, omega4, omega6)` returns the bounds, whether ω4 lies inside, and the margins ω4/(β·ω5) and ω6/ω4. When it fails it names the bound and the factor by which ω4 must move:
 
@@ -135,6 +135,8 @@ Every check below runs in `make check` with the unit tests.
 | capacitor_scaling | the endless-chain optimum sqrt(40) − 4 and the figure ratio 7/6 by hand | `tests/test_model_capacitor_scaling.py` |
 | gain_boost | r_out by hand and against a nodal solve of the boosted cascode; the gain over gm1 from that solve at gm1 and 2·gm1 equal to each other and within 0.5 % of r_out; A1 = 28 within 10 % for 70 dB (R2), the printed form near 7000 | `tests/test_model_gain_boost.py` |
 | booster | β·ω5 by hand; cases just past and just inside each bound, equality and an empty window; `worst` in both orders | `tests/test_model_booster.py` |
+| booster_loop | the derived DC gain, output and mirror poles, mirror zero and the product of the inner poles; a round point by hand (ω4 within 15 %, second pole and its node within 20 %, phase margin within 3°); the cascode's gate-source capacitance by hand (ω4 from C_g + c_gs·(1 − A_x)); T(jω), ω4 and the phase margin against a complex nodal solve with and without c_gs; c_gs = 0 against the model before it; the one-pole limit; and, once, against the `booster` bench at tt 27 °C (`doc/boosters/model_check.py`) | `tests/test_model_booster_loop.py` |
+| booster_recovery | the first cut's 20 and 40 uA keep-alive sinks; the four recovery cases by hand within 0.1 %; the return against small explicit steps of the clipped current within 0.2 %; the excursion and the keep-alive needed in both orders; and, once, against the `mdac` bench at tt 27 °C, which it misses (`doc/boosters.md`) | `tests/test_model_booster_recovery.py` |
 | cmfb | the review's 18 refreshes and 9 periods; the switched-capacitor testbench at C2 = 4·C1 and 10·C1 within 10 % | `tests/test_model_cmfb.py` |
 
 Each module's tests also feed it NaN, infinite, negative, zero and non-numeric inputs, which must raise `ModelError` naming the input.
