@@ -7,9 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_script(name):
-    """The module doc/benches/NAME.py."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / "doc/benches" / f"{name}.py")
+def load_script(name, folder="doc/benches"):
+    """The module FOLDER/NAME.py."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / folder / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

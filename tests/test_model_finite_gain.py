@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from decks import load_script
 from polesize.models import ModelError, finite_gain
 
 
@@ -104,21 +105,9 @@ def test_code_list_too_short_fails():
         finite_gain.inl_profile([1.0, 1.0, 1.0])
 
 
-def _converter_ramp_inl(a0, stages_before, bits_after, per_code=512):
-    # ideal 1.5-bit stages, then the stage with gain a0, then an ideal back end, read by a code histogram
-    error = finite_gain.gain_error(a0)
-    bits = stages_before + bits_after + 1
-    samples = 2**bits * per_code
-    level = -1 + (np.arange(samples) + 0.5) * 2 / samples
-    codes = np.zeros(samples, dtype=np.int64)
-    for place in range(stages_before + 1):
-        decision = np.where(level < -0.25, -1, np.where(level < 0.25, 0, 1))
-        codes += (decision + 1) * 2 ** (bits - 2 - place)
-        gain = 1 - error if place == stages_before else 1.0
-        level = gain * (2 * level - decision)
-    codes += np.clip(np.floor((level + 1) / 2 * 2**bits_after), 0, 2**bits_after - 1).astype(np.int64)
-    histogram = np.bincount(codes, minlength=2**bits).astype(float)
-    return float(np.max(np.abs(finite_gain.inl_profile(histogram))))
+# the second simulation: ideal 1.5-bit stages, then the stage with gain a0, then an ideal back end, read by a
+# code histogram of a ramp
+_converter_ramp_inl = load_script("figures", "doc/models").converter_ramp_inl
 
 
 def test_third_stage_at_56_3_db_reads_a_quarter_lsb():

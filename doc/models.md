@@ -30,7 +30,7 @@ A stage further back in the converter is placed with `stages_before`, the count 
 | stage 2 (`stages_before=1`, 8 bits after) | 0.437 | 0.292 | 61.15 dB | 57.64 dB |
 | stage 3 (`stages_before=2`, 7 bits after) | 0.252 | 0.145 | 56.38 dB | 51.55 dB |
 
-The second simulation is a ramp of 512 samples per code through the whole converter (`_converter_ramp_inl` in `tests/test_model_finite_gain.py`), read through a code histogram. It gives 0.253 LSB for stage 3 at 56.3 dB, and bisected for 0.25 LSB it asks 3.50 dB more gain for stage 2 and 4.77 dB more for stage 3 than for the same stage placed first, against 3.51 and 4.83 dB from the model. The test holds the model within 0.01 LSB and 0.3 dB of the ramp.
+The second simulation is a ramp of 512 samples per code through the whole converter (`converter_ramp_inl` in `doc/models/figures.py`, which `tests/test_model_finite_gain.py` loads), read through a code histogram. It gives 0.253 LSB for stage 3 at 56.3 dB, and bisected for 0.25 LSB it asks 3.50 dB more gain for stage 2 and 4.77 dB more for stage 3 than for the same stage placed first, against 3.51 and 4.83 dB from the model. The test holds the model within 0.01 LSB and 0.3 dB of the ramp.
 
 ## Settling
 
