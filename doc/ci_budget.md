@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit b912b06, after step 6 of the order of work and the first repairs of the third review, on a machine with 8 cores of an AMD EPYC (as `lscpu` names it).
+CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit fe7c5b4, with the `booster` bench and the booster bias fault of step 7, on a machine with 8 cores of an AMD EPYC (as `lscpu` names it).
 
 ## Whole run
 
@@ -15,27 +15,30 @@ HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run
 
 | step | measured on 2 cores | plan's estimate |
 |---|---|---|
-| virtual environment and pip install, with NumPy, sympy and matplotlib | 26 s | 3 min |
-| unit tests, 675 cases (the lookup against direct ngspice runs, the layout redraw with its extraction, the guard-ring check on altered copies of the layout, the step probe and the `mdac` post script against NumPy, the `loop`, `noise`, `swing` and `mdac_mc` benches on their hand cases, the loop and noise checks on the schematic, the second-review cases and the model checks among them) | 91 s | 2 min |
-| views written again: netlists, the tt 27 °C gm/ID table, its charts, the model charts, the layout and its picture | 24 s | 3 min, with tables, sizing, netlists and layout |
-| guard-ring check | 0.4 s | |
-| `signoff run`: rebuilt, thirteen views | 0 s | |
+| virtual environment and pip install, with NumPy, sympy and matplotlib | 28 s | 3 min |
+| unit tests, 918 cases (the lookup against direct ngspice runs, the layout redraw with `signoff`'s lvs, the guard-ring check on altered and drawn layouts, the step probe and the `mdac` post script against NumPy, the `loop`, `noise`, `swing`, `mdac_mc` and `booster` benches on their hand cases, the loop and noise checks on the schematic, the second-review cases and the model checks among them) | 104 s | 2 min |
+| layout | 1 s | |
+| views written again: netlists, the tt 27 °C gm/ID table, its charts, the model charts and the layout picture | 25 s | 3 min, with tables, sizing, netlists and layout |
+| guard-ring check | 0.5 s | |
+| `signoff run`: rebuilt, thirteen views | 1 s | |
 | `signoff run`: drc | 8 s | 6 min, for drc, lvs and extraction |
 | `signoff run`: lvs | 3 s | |
-| `signoff run`: pex | 13 s | |
+| `signoff run`: pex | 10 s | |
 | `signoff run`: lef | 0 s | |
-| `signoff run`: spec, the `ac`, `mdac`, `loop` and `swing` benches at nine PVT points each, `noise` at three and `mdac_mc` with 40 samples | 378 s | 10 min, for the binding and stretch rows, and 5 min for the 40 samples |
-| `signoff run`: faults, two planted and four without a patch yet | 10 s | 20 min, for eight entries |
-| `signoff run` as a whole | 389 s | |
-| `.ci/run` as a whole | 8 min 52 s | 54 min |
+| `signoff run`: spec, the `ac`, `mdac`, `loop`, `swing` and `booster` benches at nine PVT points each, `noise` at three and `mdac_mc` with 40 samples | 516 s | 10 min, for the binding and stretch rows, and 5 min for the 40 samples |
+| `signoff run`: faults, two planted, the booster bias patch in its two entries and two entries without a patch yet | 201 s | 20 min, for eight entries |
+| `signoff run` as a whole | 718 s | |
+| `.ci/run` as a whole | 14 min 38 s | 54 min |
 
-`make signoff` on a second fresh clone with an empty HOME, held to two other cores at the same time (`HOME=$(mktemp -d) taskset -c 0,1 make signoff`), took 7 min 50 s and ended SIGNOFF OPEN with exit status 0. At step 6 (commit 8fe858a) the same command ended SIGNOFF FAIL, because its `rebuilt` entries named files that only `make rebuilt` wrote, and `make check` reached `signoff run` by its own recipe.
+`make signoff` on a second fresh clone with an empty HOME, held to two other cores at the same time (`HOME=$(mktemp -d) taskset -c 2,3 make signoff`), took 13 min 16 s and ended SIGNOFF OPEN with exit status 0. At step 6 (commit 8fe858a) the same command ended SIGNOFF FAIL, because its `rebuilt` entries named files that only `make rebuilt` wrote, and `make check` reached `signoff run` by its own recipe.
+
+Without the `booster` bench and the booster bias patch the spec check took 378 s at commit b912b06 (8 min 52 s in all) and 427 s at commit 25e860a, and the faults check 10 and 17 s, so the bench costs roughly 90 to 140 s of the spec check and the patch about 190 s of the faults check. The patch runs the `mdac` bench at the nine points for each of its two entries, although the `settling` entry cannot catch anything while that row fails without the patch.
 
 At step 6 (commit 8fe858a) the whole run took 9 min 31 s, with 426 s for `signoff run`. The `swing`, `noise` and `mdac_mc` benches of step 6 had added 248 s to the spec check (163 s at step 5), and 56 unit tests.
 
 At step 5 (commit 24041e5) the whole run took 5 min 14 s, with 176 s for `signoff run`. At step 4 (commit f1a88b2) the whole run took 4 min 22 s, with 83 s for `signoff run`, and at step 3 (commit 1aeba02) 4 min 4 s.
 
-Not run yet, so not measured: sizing, CACE and the ratio table, the `booster` bench, and the four booster faults, which fail at once for want of their patches.
+Not run yet, so not measured: sizing, CACE and the ratio table, and the two booster quarter-width faults, which fail at once for want of their patch.
 
 ## Bench runs on one core
 
