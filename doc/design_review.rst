@@ -137,8 +137,9 @@ Findings
        27 °C and at each figure's predicted worst point only.
      - ``.ci/run`` on a fresh clone held to two cores, with every step time
        in the CI budget document: 3 min 45 s at step 1, 5 min 14 s at step 5
-       (commit 24041e5) and 8 min 52 s at commit b912b06, with the six
-       benches at their points and 40 mismatch samples. On one core at tt
+       (commit 24041e5), 8 min 52 s at commit b912b06, with six benches at
+       their points and 40 mismatch samples, and 14 min 38 s at commit
+       fe7c5b4 with the ``booster`` bench and the booster bias patch. On one core at tt
        27 °C, with the command of the CI budget document, an ``ac`` run took
        13.8 and 14.1 s at commit b912b06 (its budget 15 s), ``mdac`` runs
        22.9 to 27.5 s at three points (30 s) and ``loop`` runs 10.4 to
