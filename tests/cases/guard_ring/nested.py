@@ -3,24 +3,14 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "nwell": (64, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "licon": (66, 44),
-}
+# the layer map of the mutation cases, kept apart from the checker's own so that a wrong layer there still fails
+from mutate import LAYERS, um
+
 IMPLANT = {"p+": "psdm", "n+": "nsdm"}
 
 # outer edge of each ring in um, inner ring first, every ring 0.3 um wide
 RINGS = ((2.5, 2.0), (4.0, 3.5))
 WIDTH = 0.3
-
-
-def um(box, dbu):
-    return [box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu]
 
 
 def main(target, kind, inner, outer):
