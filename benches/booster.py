@@ -328,23 +328,93 @@ def figures(frequency, matrix):
     return found
 
 
+# start from the schematic
+
+PIN = re.compile(r"^(g[np][12])_a\d+$")
+SUPPLIES = ("vdd", "vss", "0")
+
+
+def start_levels(schematic, header, folder, bench):
+    """Node voltages of the same bench on the schematic, by net, from one operating point."""
+    cells, branches = place_probe(schematic, schematic, [net for pair in LOOPS.values() for net in pair])
+    (folder / "schematic.spice").write_text(cells + "\n")
+    pins, lines = probes(branches)
+    text = write_deck(bench, header, (folder / "schematic.spice").resolve(), pins, lines)
+    control = re.search(r"(?ms)^\.control\n.*?^\.endc\n", text)
+    text = text[:control.start()] + ".control\noptran 1 1 1 1n 2n 0\nop\nwrite start.raw all\n.endc\n" + text[control.end():]
+    (folder / "start.sp").write_text(text)
+    run_ngspice(folder, "start")
+    try:
+        plot = raw.read(folder / "start.raw")[0]
+    except (raw.RawError, IndexError) as error:
+        raise BoosterError(f"{folder / 'start.raw'}: no operating point ({error})") from None
+    levels = {}
+    for name in plot.names:
+        found = re.fullmatch(r"v\((.+)\)", name.lower()) or re.fullmatch(r"([^#()]+)", name.lower())
+        if found:
+            levels[found.group(1)] = float(np.real(plot[name][0]))
+
+    # a port of the cell has its level on the node that the instance connects it to
+    lines, start, _ = cell_block(cells)
+    outside = DUT.search(text).group(1).split()[1:]
+    for port, node in zip(lines[start].split()[2:], outside):
+        if node.lower() in levels:
+            levels.setdefault(f"xdut.{port.lower()}", levels[node.lower()])
+    return levels
+
+
+def nodesets(probed, levels):
+    """.nodeset lines that start every piece of every signal net of the probed cell, and the probe pins, at the
+    schematic's level of that net."""
+    lines, start, end = cell_block(probed)
+    nodes = set(lines[start].split()[2:])
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and not words[0].startswith((".", "*")):
+            nodes.update(word.lower() for word in words[1:] if "=" not in word)
+    pins = set(lines[start].split()[2:])
+    settings = []
+    for node in sorted(nodes):
+        net = node.split("__")[0]
+
+        # the supply pieces are held by their sources, and every nodeset makes each newton step dearer
+        if net in SUPPLIES:
+            continue
+        inner = levels.get(f"xdut.{net}")
+        if node in pins:
+            outer = PIN.match(node)
+            value = levels.get(outer.group(1) if outer else net)
+            if value is not None:
+                settings.append(f"v({node})={value:.6g}")
+        elif inner is not None:
+            settings.append(f"v(xdut.{node})={inner:.6g}")
+    if not settings:
+        raise BoosterError("no node of the probed cell has a level on the schematic")
+    return [".nodeset " + " ".join(settings[index:index + 8]) for index in range(0, len(settings), 8)]
+
+
 # run
 
-def simulate(folder):
-    """Run booster.sp in the folder; the frequencies and the port admittances."""
+def run_ngspice(folder, name):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if "SPICE_USERINIT_DIR" not in environment:
         (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
         environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
-    with open(folder / "booster.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "booster.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               env=environment)
-    output = (folder / "booster.log").read_text()
+    output = (folder / f"{name}.log").read_text()
     found = spice.errors(output)
     if done.returncode != 0 or found:
-        raise BoosterError(f"ngspice failed, see {folder / 'booster.log'}: {(found or [f'exit {done.returncode}'])[0]}")
-    if "Transient op finished" in output:
-        raise BoosterError(f"the operating point needed the transient fallback, see {folder / 'booster.log'}")
+        raise BoosterError(f"ngspice failed, see {folder / name}.log: {(found or [f'exit {done.returncode}'])[0]}")
+    if "Transient op" in output:
+        raise BoosterError(f"the operating point needed the transient fallback, see {folder / name}.log")
+    return output
+
+
+def simulate(folder):
+    """Run booster.sp in the folder; the frequencies and the port admittances."""
+    run_ngspice(folder, "booster")
     try:
         return admittances(folder / "booster.raw")
     except raw.RawError as error:
@@ -361,8 +431,14 @@ def run(netlist, header, folder, schematic=SCHEMATIC, bench=BENCH):
     cells, branches = place_probe(text, drawn, [net for pair in LOOPS.values() for net in pair])
     (folder / "probed.spice").write_text(cells + "\n")
     pins, lines = probes(branches)
-    (folder / "booster.sp").write_text(write_deck(Path(bench).read_text(), Path(header).resolve(),
-                                                  (folder / "probed.spice").resolve(), pins, lines))
+    template = Path(bench).read_text()
+    deck = write_deck(template, Path(header).resolve(), (folder / "probed.spice").resolve(), pins, lines)
+
+    # the rc netlist's own start depends on the order in which the extraction names its pieces, and at some
+    # orders every stepping method failed, so every piece starts at the schematic's level of its net
+    start = nodesets(cells, start_levels(drawn, Path(header).resolve(), folder, template))
+    deck = deck.replace(".control\n", "\n".join(start) + "\n.control\n", 1)
+    (folder / "booster.sp").write_text(deck)
     return figures(*simulate(folder))
 
 

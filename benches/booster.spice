@@ -56,11 +56,14 @@ rfbn ofn xinp 1G
 ecm cmdrive 0 value={0.7 + 100*((v(loadp)+v(loadn))/2 - v(vcm))}
 rcm cmdrive cmfb 1G
 
-* the direct newton start never converges here, as in loop.spice
-.option klu noopiter
+* the script sets every node to the schematic's operating point, so newton starts there
+.option klu
 
 * port admittances for the script
 .control
+* a start that every stepping method misses ends in two 1 ns steps of transient and the script's error, not in
+* the default 10 us transient, which ran for more than 15 minutes on the rc netlist
+optran 1 1 1 1n 2n 0
 sp dec 10 1k 10G
 write booster.raw
 rusage totiter

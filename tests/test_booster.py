@@ -159,3 +159,32 @@ def test_run_without_signoff_settings_fails(monkeypatch):
     assert done.returncode != 0
     assert done.stderr.strip().split("\n") == [
         "booster: no netlist, header, folder; run it from signoff or give --netlist"]
+
+
+def nodeset_values(lines):
+    return dict(word.split("=") for line in lines for word in line.split()[1:])
+
+
+def test_every_piece_and_pin_starts_at_its_net_level():
+    cells, _ = place(RC)
+    levels = {"xdut.gn1": 1.24, "xdut.dn1": 0.9, "xdut.mn1": 1.1, "gn1": 1.25, "xdut.vdd": 1.8}
+    found = nodeset_values(booster.nodesets(cells, levels))
+    # a piece of gn1 inside the cell and a branch pin of gn1 outside it take different levels of the same net
+    assert found["v(xdut.gn1)"] == "1.24"
+    assert found["v(gn1_a0)"] == "1.25"
+    assert found["v(xdut.dn1)"] == "0.9" and found["v(xdut.mn1)"] == "1.1"
+    assert all(value in {"1.24", "1.25", "0.9", "1.1"} for value in found.values())
+    assert not any(name.startswith(("v(xdut.gn2", "v(xdut.vdd", "v(vdd")) for name in found)
+
+
+def test_pieces_of_a_net_share_its_level():
+    cells, _ = place(RC)
+    found = nodeset_values(booster.nodesets(cells, {"xdut.gn1": 1.24}))
+    pieces = [name for name in found if name.startswith("v(xdut.gn1__")]
+    assert pieces and all(found[name] == "1.24" for name in pieces)
+
+
+def test_no_level_for_any_node_fails():
+    cells, _ = place(RC)
+    with pytest.raises(booster.BoosterError, match="no node of the probed cell has a level on the schematic"):
+        booster.nodesets(cells, {"xdut.nokit": 1.0})
