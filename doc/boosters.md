@@ -217,23 +217,19 @@ The recovery model is held against `gn2`, the NMOS output that falls by 749.6 mV
 
 The return is first order in the model, while on the bench `gn2` overshoots its level before it settles, as a loop with 36° of margin does. The model leaves that ring out. `booster_recovery_ns` is set by `gn1`, which moves by only 172 mV but follows the ringing of the main output. The recovery model stays as it is and its miss is listed as `polesize:misses:booster_recovery_model`.
 
-## Cost
+## Operating point and cost
 
-One run on one core took 4.6 to 11.3 s in three runs at each of the nine points, within the 15 s budget. The operating point needs dynamic gmin stepping at every point, 830 to 1800 Newton iterations, and it takes about 3.4 of the 5.6 s of a run at tt 27 °C. Reading the kit and the netlist takes 1.3 s and the `sp` analysis 0.9 s. The nine points took 39 to 59 s with `-j 2`, extraction included.
+The first form of the bench solved its operating point as the `loop` bench does, by dynamic gmin stepping from nothing (`noopiter`), in 830 to 1800 Newton iterations and 4.6 to 11.3 s a run. In one CI run the extraction named its pieces in another order, the netlist being otherwise the same, and at tt 27 °C and ss −40 °C every stepping method failed. ngspice then fell back to its transient operating point, which ran for more than 15 minutes. The same decks failed again when run alone, so the failure follows the order of the pieces and not the machine.
 
-| point | Newton iterations | run time (s), three runs |
+The script therefore solves the same bench on the schematic first (`start.sp`, one operating point) and starts every piece of every signal net of the RC netlist, and every probe pin, at the schematic's level of its net (`.nodeset`). The supply pieces are left out, because each nodeset makes every Newton step dearer and the supplies are held by their sources. Newton then starts there directly. The transient fallback is cut to two steps of 1 ns, so a start that still fails ends in the script's error within a minute. Both failing decks of that CI run then converged in 16 and 18 iterations, with the same figures.
+
+| point | Newton iterations | run time on one core |
 |---|---|---|
-| tt −40 °C | 1605 | 7.4, 10.9, 9.0 |
-| tt 27 °C | 1532 | 5.6, 10.5, 7.9 |
-| tt 125 °C | 1159 | 6.2, 7.7, 7.4 |
-| ss −40 °C | 1475 | 10.8, 9.0, 6.8 |
-| ss 27 °C | 1585 | 7.0, 11.3, 7.4 |
-| ss 125 °C | 966 | 6.6, 4.8, 5.0 |
-| ff −40 °C | 1799 | 8.7, 8.7, 8.1 |
-| ff 27 °C | 1348 | 6.2, 7.8, 5.8 |
-| ff 125 °C | 830 | 4.6, 6.2, 4.7 |
+| tt −40, 27, 125 °C | 17, 8, 8 | 3.8 s at 27 °C |
+| ss −40, 27, 125 °C | 9, 8, 7 | |
+| ff −40, 27, 125 °C | 4809, 10, 8 | 28.7 s at −40 °C |
 
-Nodesets at the schematic's tt 27 °C levels on the outputs, the inputs, `cmfb` and the booster outputs, without `noopiter`, let Newton converge directly in 29 to 50 iterations at five of the nine points, about 3 s a run. Without the one on `cmfb` it also converged at ss 125 °C and ff 27 °C (52 and 89 iterations). At ss and ff −40 °C it fell back to gmin stepping after the failed start (1580 to 1800 iterations), so the worst run is no shorter, and the bench keeps the settings of the `loop` bench.
+At ff −40 °C the direct start fails and dynamic gmin stepping takes over from the nodesets, which converges but costs 28.7 s, above the 15 s budget. That point stands as `polesize:misses:booster_cost`. The run times were taken with `.ci/run` on two other cores. The nine points took 52 s with `-j 4`, extraction included.
 
 A single run outside signoff takes the header that signoff wrote for the point:
 

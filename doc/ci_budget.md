@@ -52,7 +52,7 @@ Each run of a bench has a budget on one core. The times below are single runs of
 | `swing` | 25 s | 17.9 to 23.4 s at ss −40 °C in five runs, 16.3 and 19.9 s at tt −40 °C, 25.7 s once with another run on the next core | two |
 | `noise` | 15 s | 6.0 to 7.8 s, slowest ff 125 °C | nine |
 | `mdac_mc` | 15 s | 13.6, 15.5 and 11.9 s at tt 27 °C, sample 2 | one, three times |
-| `booster` | 15 s | 4.6 to 11.3 s, slowest ss 27 °C, with 830 to 1800 Newton iterations (`benches/booster.py` on signoff's header of each point, `doc/boosters.md`) | nine, three times each |
+| `booster` | 15 s | 3.8 s at tt 27 °C (8 Newton iterations) and 28.7 s at ff −40 °C (4809), started from the schematic's operating point (`benches/booster.py` on signoff's header of each point, `doc/boosters.md`); before that start 4.6 to 11.3 s at the nine points | two |
 
 The `mdac_mc` runs are reruns of `signoff`'s own deck with `ngspice -b` under `taskset` on an idle core, because `polesize deck` reads the kit through the whole `sky130.lib.spice` and took 20 to 28 s for an earlier form of the deck. An `mdac` run on the same core took 26.3 s right after them, against 22.9 s at step 5, and 15.0 to 17.2 s an hour earlier, so the speed of the machine drifts by up to a third. The count of work is steadier: an `mdac_mc` run takes 2321 Newton iterations at 657 time points (the probe and the run read together), an `mdac` run 4024 at 1551. One of the three runs exceeds the 15 s budget, which stands as `polesize:misses:mdac_mc_cost`.
 
