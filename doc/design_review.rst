@@ -375,10 +375,14 @@ shorter booster devices) belong to the redesign and were not repeated.
      - high
      - ``booster`` is a command bench that moves the booster output
        terminals onto probe pins of its own copy of the netlist.
-     - ``tests/test_booster.py`` (18 cases: a missing net, a net without
+     - ``tests/test_booster.py`` (21 cases: a missing net, a net without
        the booster devices, a garbled netlist, one terminal too many or too
-       few, a finger of the wrong length, and a hand-written RC netlist with
-       the probe placed as expected), and the bench in ``signoff run``.
+       few, a finger of the wrong length, a hand-written RC netlist with
+       the probe placed as expected, and the start of every piece at its
+       net's schematic level), and the bench in ``signoff run``. Its first
+       form failed to find the operating point in one CI run, when the
+       extraction named its pieces in another order, so it now starts from
+       the schematic's operating point (``doc/boosters.md``).
    * - R22
      - Goals cannot read per-corner bench figures, and a bench that no row
        uses is not run.
