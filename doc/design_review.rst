@@ -405,6 +405,12 @@ shorter booster devices) belong to the redesign and were not repeated.
        2.9 ns where the review expects about 4 ns with the keep-alive, and
        against the bench at tt 27 °C it gives 6.47 ns for 9.49 ns, a miss
        that stays listed (``polesize:misses:booster_recovery_model``).
+   * - R24
+     - No document said that the rows hold at 1.8 V only. At 1.62 V the
+       swing and the gain at the residue ends collapse.
+     - low
+     - The README's operating conditions name the single supply.
+     - README, first paragraph.
 
 Second review of the plan
 -------------------------
