@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -33,7 +34,8 @@ def overdrive():
 
 
 def by_hand(gm=1e-3, a0=1000, ratio=0.7, tail=1e-3, kneehigh=0.5, cliphigh=0.62, kneelow=0.5, cliplow=0.62):
-    """Ends, edges and swing of ideal_amplifier.spice, with the 21 levels and the interpolation of the bench."""
+    """Ends, edges and swing of ideal_amplifier.spice, with the 21 levels, the three halvings of each edge's
+    bracket and the interpolation in dB of the bench."""
     s0 = gm/(2*a0)
     s1 = s0/ratio
     s2 = s0/tail
@@ -54,26 +56,47 @@ def by_hand(gm=1e-3, a0=1000, ratio=0.7, tail=1e-3, kneehigh=0.5, cliphigh=0.62,
     top = max(i for i, value in enumerate(gains) if value >= max(gains))
     below = max(i for i in range(top) if gains[i] < half)
     above = min(i for i in range(top + 1, 21) if gains[i] < half)
-    edge_low = levels[below] + (levels[below + 1] - levels[below])*(half - gains[below])/(gains[below + 1] - gains[below])
-    edge_high = levels[above - 1] + (levels[above] - levels[above - 1])*(gains[above - 1] - half)/(
-        gains[above - 1] - gains[above])
-    return {"swing_end_low_v": low, "swing_end_high_v": high, "swing_low_v": edge_low, "swing_high_v": edge_high,
-            "swing_vpp": edge_high - edge_low}
+    edges = []
+    for near, far in ((below + 1, below), (above - 1, above)):
+        inside, outside = levels[near], levels[far]
+        for _ in range(3):
+            middle = (inside + outside)/2
+            if gain(middle) >= half:
+                inside = middle
+            else:
+                outside = middle
+        over = 20*math.log10(gain(inside)/half)
+        span = 20*math.log10(gain(inside)/gain(outside))
+        edges.append(inside + (outside - inside)*over/span)
+    return {"swing_end_low_v": low, "swing_end_high_v": high, "swing_low_v": edges[0], "swing_high_v": edges[1],
+            "swing_vpp": edges[1] - edges[0]}
 
 
 def run(tmp_path, case, **params):
-    return spice.values(spice.run(bench_deck(case, **params), tmp_path, 60))
+    """The figures of the bench on a case, with the kit's tt models for the switches of its mdac probe."""
+    return spice.values(spice.run(spice.deck(bench_deck(case, **params), "tt", 27), tmp_path, 120))
 
 
 # h reaches 0.25 uA at the knee and 0.3357 uA at the clip, so the ends lie at +/-(0.62 + (300 - 0.3357) uA/0.5 mS)
 # = +/-1.219329 V and the levels 0.121933 V apart. Level 15 sits at 0.609664 V on the 0.7*a0 segment and level 16
-# on the tail, so the edge lies 0.2/0.699 of a level past level 15, at +/-0.644552 V
+# on the tail. The three halvings all land on the tail, so the bracket ends at 0.624906 V, and the edge lies
+# 20*log10(1.4)/20*log10(700) of it past level 15, at +/-0.610447 V
 def test_bench_reads_the_swing_of_an_ideal_amplifier(tmp_path):
     figures = run(tmp_path, "ideal_amplifier.spice")
     assert figures["swing_end_high_v"] == pytest.approx(1.219329, abs=2e-5)
-    assert figures["swing_high_v"] == pytest.approx(0.644552, abs=2e-5)
-    assert figures["swing_vpp"] == pytest.approx(1.289104, abs=4e-5)
+    assert figures["swing_high_v"] == pytest.approx(0.610447, abs=2e-5)
+    assert figures["swing_vpp"] == pytest.approx(1.220894, abs=4e-5)
     assert figures["swing_peak_db"] == pytest.approx(60.0, abs=0.01)
+
+
+# in the mdac probe the ideal amplifier's outputs carry gcmo*(cmoff - x) + gcm*(cmref - cmfb), where x is their
+# common mode against vcm. The probe's servo starts cmfb at cmref + x and lets go of it, so x settles at
+# cmoff*gcmo/(gcmo + gcm) = 5/6 of cmoff; the swing of the differential curve does not depend on it
+@pytest.mark.parametrize("cmoff", [0.03, -0.01], ids=["above_vcm", "below_vcm"])
+def test_common_mode_comes_from_the_mdac_probe(tmp_path, cmoff):
+    figures = run(tmp_path, "ideal_amplifier.spice", cmoff=cmoff)
+    assert figures["swing_cm_mv"] == pytest.approx(1000*cmoff*5/6, abs=0.05)
+    assert figures["swing_vpp"] == pytest.approx(by_hand()["swing_vpp"], abs=4e-5)
 
 
 # a gain of 0.51*a0 at level 15 keeps it inside the band and 0.49*a0 puts it outside, so the edge moves from

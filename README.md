@@ -2,7 +2,7 @@
 
 polesize-ota sizes the residue amplifier of a 1.5-bit pipeline ADC stage on SKY130 1.8 V devices, with the power-reduction models of the thesis Design of Low-Supply-Voltage, Low-Power Pipeline A/D Converters (chapters 3 and 4). Every block it sizes is drawn in Magic and proven in ngspice, Magic, netgen and `signoff`. The first block is a gain-boosted telescopic OTA with a switched-capacitor CMFB, for a 50 MS/s MDAC stage, signed off at tt, ss and ff from −40 to 125 °C. It is specified at a supply of 1.8 V only, because at a supply 10 % low its output swing and its gain at the ends of the residue range collapse.
 
-At this stage the OTA's sizes come from the first-cut calculation of `doc/first_cut.md`. The tool writes its netlist and the device list that the layout script reads, the layout places the matched pairs common-centroid with a guard ring around every device group (`doc/layout.md`), and `signoff` judges the layout and seven testbenches on the extracted netlist (`doc/benches.md`). At the nine PVT points it runs the open-loop `ac` bench, the `mdac` bench, which runs the OTA in the 50 MS/s flip-around MDAC with clock-boosted kit switches and recomputes its settling time in NumPy, the `loop` bench, which measures the loop gain of the amplify phase with a loop-gain probe, the `swing` bench, which measures the gain at 21 output levels, and the `booster` bench, which breaks the four booster loops inside the cell and measures their loop gain beside that of the main loop (`doc/boosters.md`). The `noise` bench gives the input-referred noise at 10 MHz, and the `mdac_mc` bench runs a short MDAC sequence at tt 27 °C with the 40 mismatch samples of the specification. The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
+At this stage the OTA's sizes come from the first-cut calculation of `doc/first_cut.md`. The tool writes its netlist and the device list that the layout script reads, the layout places the matched pairs common-centroid with a guard ring around every device group (`doc/layout.md`), and `signoff` judges the layout and seven testbenches on the extracted netlist (`doc/benches.md`). At the nine PVT points it runs the open-loop `ac` bench, the `mdac` bench, which runs the OTA in the 50 MS/s flip-around MDAC with clock-boosted kit switches and recomputes its settling time in NumPy, the `loop` bench, which measures the loop gain of the amplify phase with a loop-gain probe, the `swing` bench, which measures the gain at 21 output levels about the output common mode that the cell holds in the MDAC, and the `booster` bench, which breaks the four booster loops inside the cell and measures their loop gain beside that of the main loop (`doc/boosters.md`). The `noise` bench gives the input-referred noise at 10 MHz, and the `mdac_mc` bench runs a short MDAC sequence at tt 27 °C with the 40 mismatch samples of the specification. The tool also reads the stage specification with its locked limits, builds gm/ID tables of both device types from the kit's own models at every corner and temperature of the specification (`doc/gmid_tables.md`), and holds the thesis's models of the stage and the OTA, each derived again and checked against a hand calculation or a behavioural ngspice run (`doc/models.md`).
 
 ## Set-up
 

@@ -7,7 +7,7 @@ The benches run the cell `telescopic_ota` in the circuit that it serves, the fir
 | `ac` | `benches/ac.spice` | `gain_db`, `ugf_mhz`, `replica_error_mv` |
 | `mdac` | `benches/mdac.spice`, with `benches/mdac_post.py` | `settle_ns`, `final_error_mv`, `cm_error_mv`, `cm_drift_mv`, `idd_ma`, `slew_v_per_us`, `booster_dip_mv`, `booster_recovery_ns`, `settle_numpy_ns`, `settle_gap_ns` |
 | `loop` | `benches/loop.spice` | `pm_deg`, `crossover_mhz` |
-| `swing` | `benches/swing.spice`, with `doc/benches/swing_check.py` | `swing_vpp`, `swing_low_v`, `swing_high_v`, `swing_peak_db`, `swing_end_low_v`, `swing_end_high_v` |
+| `swing` | `benches/swing.spice`, with `doc/benches/swing_check.py` | `swing_vpp`, `swing_low_v`, `swing_high_v`, `swing_peak_db`, `swing_end_low_v`, `swing_end_high_v`, `swing_cm_mv` |
 | `mdac_mc` | `benches/mdac_mc.spice` | `offset_mv`, `cm_error_mv`, `cm_drift_mv`, `cmfb_shift_mv` |
 | `noise` | `benches/noise.spice`, with `doc/benches/noise_check.py` | `input_nv_rthz`, `input_1khz_nv_rthz`, `gain_1khz_db` |
 | `booster` | command bench `benches/booster.py` with `benches/booster.spice` (`doc/boosters.md`) | `pm_n_deg`, `pm_p_deg`, `ugf_n_mhz`, `ugf_p_mhz`, `crossover_mhz`, `pm_main_deg`, `ugf_n_ratio`, `ugf_p_ratio` |
@@ -293,15 +293,21 @@ The bench's operating point on the RC netlist depends on `.option noopiter` and 
 
 ## The `swing` bench
 
-`benches/swing.spice` measures the small-signal differential gain of the open-loop cell at 21 differential output levels, spread evenly between the most negative and the most positive level that the outputs can reach, and reports the span over which the gain stays within 6 dB of its peak.
+`benches/swing.spice` measures the small-signal differential gain of the open-loop cell at 21 differential output levels, spread evenly between the most negative and the most positive level that the outputs can reach, and reports the span over which the gain stays within 6 dB of its peak. The levels are taken about the output common mode that the cell itself holds in the MDAC.
 
 ### Circuit
 
-Every pin of the cell that the bench moves is held by an `sp` port: `outp` and `outn` at `vcm` ± level/2, `inp` and `inn` at `vcm` ± the input difference/2, and `cmfb`. The output common mode is therefore `vcm` exactly, and each output carries 1 pF to ground, as in the `ac` bench. The CMFB clocks are held as in the `ac` bench.
+Every pin of the cell that the bench moves is held by an `sp` port: `outp` and `outn` at the common mode ± level/2, `inp` and `inn` at `vcm` ± the input difference/2, and `cmfb`. Each output carries 1 pF to ground, as in the `ac` bench, and the CMFB clocks are held in φ1 for every operating point.
 
-The level servo is a Newton loop in the control section. At each level it runs `sp` at 1 kHz (with `keepopinfo`), reads the DC currents of the two output ports and the real part of the port admittances, and moves the input difference and `cmfb` until the outputs carry no differential and no common-mode current. That point is the operating point of the open outputs at that level, with the output common mode at `vcm`. The ends are found in the same way with the input overdriven by `vover` = ±0.6 V: the unknowns are then the level and `cmfb`. Each level starts from the two levels before it, extrapolated. A point is taken once the next correction is below 0.5 mV of level, 50 µV of input and 0.2 mV of `cmfb`. Where the gain is below a quarter of the gain at 0 V the input may be 2 mV off, and below a sixteenth any amount, because such a level lies far outside the band. A level that takes more than nine runs stops the run with an error.
+Before the levels, the bench runs the MDAC of `benches/mdac.spice` on the same instance of the cell for its first period: φ1 with the −0.5 V residue of the period before held on the outputs, then an amplify phase with d = −1 that ends in a +0.5 V residue. The MDAC's capacitors and kit switches hang on the cell's pins through ideal switches that are closed for this transient only. Meanwhile the ports let go of the pins through 1 TΩ and the 1 pF loads are taken off, so the cell sees the MDAC of `mdac.spice` and nothing else. The CMFB starts at its DC relation and runs with the clocks of `mdac.spice`. The output common mode at the end of the amplify phase, where `mdac.spice` reads `cm_regular`, is the common mode of every level. On the RC netlist the probe reads the same level as the `mdac` bench within 0.2 mV at ss 125 °C (1.0240 V against 1.0242 V).
+
+The common mode that the cell holds in the MDAC is not the one that the CMFB's DC relation gives. On the RC netlist it lies 23 to 26 mV above `vcm` at the nine points, while the relation alone, with the clocks held, puts it 5 to 9 mV above `vcm` (the `ac` bench's `replica_error_mv`). The rest appears at the change from φ1 to φ2 and is described under the `mdac` bench's common-mode figures.
+
+The level servo is a Newton loop in the control section. At each level it runs `sp` at 1 kHz (with `keepopinfo`), reads the DC currents of the two output ports and the real part of the port admittances, and moves the input difference and `cmfb` until the outputs carry no differential and no common-mode current. That point is the operating point of the open outputs at that level. The ends are found in the same way with the input overdriven by `vover` = ±0.6 V: the unknowns are then the level and `cmfb`. Each level starts from the two levels before it, extrapolated. A point is taken once the next correction is below 0.5 mV of level, 50 µV of input and 0.2 mV of `cmfb`. Where the gain is below a quarter of the gain at 0 V the input may be 2 mV off, and below a sixteenth any amount, because such a level lies far outside the band. A level that takes more than nine runs stops the run with an error.
 
 The gain at a level comes from the admittances of the last `sp` run there: the outputs and `cmfb` are left open, the input is driven by +½ and −½, and the open voltages are solved from the 3-by-3 admittance system. This is the quantity that `ac.gain_db` reads at 1 kHz, and the 1 pF loads are part of it.
+
+Each edge of the band is bracketed by the last of the 21 levels inside it and the first outside. The bracket is halved three times, each time with a level solved at its middle, and the edge is then interpolated in dB between the two levels left, which lie an eighth of the level spacing apart (about 19 mV on the cell).
 
 No operating point of the bench has a loop in it, so each one is solved from scratch without a servo. Other forms were run once on copies of the deck that are not kept, at tt 27 °C unless stated:
 
@@ -312,33 +318,35 @@ No operating point of the bench has a loop in it, so each one is solved from scr
 | transient in 1 s steps, servo and outputs held by sources | precise on the schematic, but the run time changed from 5 s to more than 300 s with small changes of the deck, and the RC runs at ss −40 °C did not end |
 | pins held through zero-volt sense sources, or b-sources that read the source currents | single operating points took 1600 to 17000 iterations on the RC netlist, against 20 to 50 with plain sources on the pins |
 | plots of every `sp` run kept | 28 s a run on the RC netlist at tt 27 °C, against 16 s with each run's plots destroyed |
+| `cmfb` port through an ideal switch, open for the probe | `sp` takes the switch as open, so the admittances lost `cmfb` and the common-mode Newton step diverged at 0 V |
+| probe with the 1 pF loads in place and the switch controls set only by their transient waveforms | under `ngbehavior=hsa` the transient's operating point takes the DC values, so the MDAC started detached; the controls are therefore set by `alter` around the transient |
 
 ### Figures
 
 | figure | definition |
 |---|---|
 | `swing_vpp` | `swing_high_v` − `swing_low_v` |
-| `swing_low_v`, `swing_high_v` | edges of the band in which the gain is at least half the peak gain. From the peak level outwards, each edge lies between the first level below half the peak and the last level above it, interpolated linearly in gain (V/V) |
+| `swing_low_v`, `swing_high_v` | edges of the band in which the gain is at least half the peak gain, found from the peak level outwards and refined by three halvings, interpolated in dB |
 | `swing_peak_db` | the largest gain of the 21 levels |
 | `swing_end_low_v`, `swing_end_high_v` | the ends: the levels at which the outputs carry no current with the input overdriven by −0.6 V and +0.6 V |
+| `swing_cm_mv` | output common mode of the MDAC probe at the end of its amplify phase, against `vcm`, at which every level is held |
 
-The run log also lists each level with its gain and the input difference at which it was taken. A run in which the gain stays within 6 dB of its peak up to an end fails.
+The run log also lists each level with its gain and the input difference at which it was taken, and each halving of an edge. A run in which the gain stays within 6 dB of its peak up to an end, or whose probe does not reach the end of its amplify phase, fails.
 
 ### Checks
 
-`tests/test_swing.py` runs the bench with `tests/cases/swing/ideal_amplifier.spice` in place of the cell: each output takes gm·vid/2 less h(vod), so the gain is gm/(2·h′(vod)), a0 = 1000 near 0 V, a0·ratio from the knee to the clip and a0/1000 beyond, with the knee and the clip set for each side. The ends follow from gm·vover/2 = h(vod).
+`tests/test_swing.py` runs the bench with `tests/cases/swing/ideal_amplifier.spice` in place of the cell, on the kit's tt models for the switches of the probe: each output takes gm·vid/2 less h(vod), so the gain is gm/(2·h′(vod)), a0 = 1000 near 0 V, a0·ratio from the knee to the clip and a0/1000 beyond, with the knee and the clip set for each side. The ends follow from gm·vover/2 = h(vod). Its own common-mode loop pulls the outputs towards `vcm` + cmoff through 5 mS and `cmfb` acts through 1 mS, so the probe settles at 5/6 of cmoff.
 
-| case | by hand (V) | bench (V) |
+| case | by hand | bench |
 |---|---|---|
-| ratio 0.7, knee 0.5 V, clip 0.62 V | ends ±1.219329, edges ±0.644552, 1.289104 Vpp | ±1.219330, ±0.644549 / +0.644558, 1.289107 Vpp |
-| ratio 0.51, level 15 just inside the band | edges ±0.612028, 1.224056 Vpp | ±0.612031, 1.224062 Vpp |
-| ratio 0.49, level 15 just outside | edges ±0.607237, 1.214474 Vpp | ±0.607237 / +0.607238, 1.214475 Vpp |
-| knee 0.3 V and clip 0.42 V above zero | ends −1.219329 and +1.019529, edges −0.579701 and +0.379901 | −1.219320 and +1.019525, −0.579699 and +0.379901 |
-| the same below zero | ends −1.019529 and +1.219329, edges −0.379901 and +0.579701 | −1.019530 and +1.219334, −0.379902 and +0.579704 |
+| ratio 0.7, knee 0.5 V, clip 0.62 V | ends ±1.219329 V, edges ±0.610447 V, 1.220894 Vpp | −1.219330 / +1.219325 V, −0.610450 / +0.610444 V, 1.220894 Vpp |
+| ratio 0.51, the last level inside the band just inside | edges ±0.609681 V, 1.219362 Vpp | −0.609676 / +0.609685 V, 1.219361 Vpp |
+| ratio 0.49, that level just outside | edges ±0.502511 V, 1.005022 Vpp | −0.502510 / +0.502512 V, 1.005022 Vpp |
+| knee 0.3 V and clip 0.42 V above zero | ends −1.219329 and +1.019529 V, edges −0.618354 and +0.418554 V | −1.219330 and +1.019533 V, −0.618354 and +0.418558 V |
+| the same below zero | ends −1.019529 and +1.219329 V, edges −0.418554 and +0.618354 V | −1.019530 and +1.219325 V, −0.418553 and +0.618352 V |
+| cmoff +30 mV and −10 mV | common mode +25.000 and −8.333 mV, swing unchanged | +25.012 and −8.331 mV, 1.220894 and 1.220898 Vpp |
 | outputs that carry a fixed current | fails | fails: no operating point with the outputs at rest |
 | a garbled expression in the amplifier | fails | fails with an ngspice error |
-
-On the schematic at tt 27 °C the 21 gains agree within 0.03 dB with a reference deck that holds the outputs with sources, sets the input and `cmfb` by servos through 1 GΩ and reads `sp` at each level. That reference at 10 mV steps near the edges puts the band at 1.3822 Vpp, against 1.3792 Vpp from the 21 levels. On the schematic at ff 125 °C it puts the upper edge at 0.5123 V and the bench at 0.5104 V, so the interpolation between levels reads the swing about 4 mV low at the worst point. The reference was run once and is not kept.
 
 ### Hand check
 
