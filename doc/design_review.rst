@@ -403,7 +403,7 @@ shorter booster devices) belong to the redesign and were not repeated.
        recovery model reproduces the review's first three figures (4.9, 8.9
        and 10.4 ns) with inputs that the review does not state, but gives
        2.9 ns where the review expects about 4 ns with the keep-alive, and
-       against the bench at tt 27 °C it gives 6.47 ns for 9.49 ns, a miss
+       against the bench at tt 27 °C it gives 6.46 ns for 9.48 ns, a miss
        that stays listed (``polesize:misses:booster_recovery_model``).
    * - R24
      - No document said that the rows hold at 1.8 V only. At 1.62 V the
@@ -411,6 +411,12 @@ shorter booster devices) belong to the redesign and were not repeated.
      - low
      - The README's operating conditions name the single supply.
      - README, first paragraph.
+   * - R25
+     - The swing bench held the outputs at ``vcm``. The cell holds them
+       23 mV higher in the MDAC.
+     - medium
+     - Levels at the MDAC's common mode, MRPT at 5.5 um.
+     - ``swing``: 0.959 Vpp before, 1.088 after, ss 125 °C.
 
 Second review of the plan
 -------------------------

@@ -45,7 +45,7 @@ set devices {
     {name MB2 model pfet w 12 l 0.5 fingers 2 pins {d pbias g pbias s vdd b vdd}}
     {name MRN model pfet w 12 l 0.5 fingers 2 pins {d vrefn g pbias s vdd b vdd}}
     {name MRNS model nfet w 12 l 8 fingers 1 pins {d vrefn g vrefn s tail b vss}}
-    {name MRPT model pfet w 12 l 6 fingers 1 pins {d xpref g vss s vdd b vdd}}
+    {name MRPT model pfet w 12 l 5.5 fingers 1 pins {d xpref g vss s vdd b vdd}}
     {name MRPS model pfet w 12 l 0.5 fingers 2 pins {d vrefp g vrefp s xpref b vdd}}
     {name MRP model nfet w 12 l 0.5 fingers 1 pins {d vrefp g ibias s vss b vss}}
     {name MPR model pfet w 12 l 0.5 fingers 1 pins {d xr g cmref s vdd b vdd}}

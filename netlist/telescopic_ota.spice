@@ -42,7 +42,7 @@ XMB1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 m=1
 XMB2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 m=2
 XMRN vrefn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 m=2
 XMRNS vrefn vrefn tail vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 m=1
-XMRPT xpref vss vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 nf=1 m=1
+XMRPT xpref vss vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=5.5 nf=1 m=1
 XMRPS vrefp vrefp xpref vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 m=2
 XMRP vrefp ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 m=1
 XMPR xr cmref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 m=1

@@ -28,13 +28,13 @@ PM_TOLERANCE_DEG = 10.0
 RECOVERY_TOLERANCE = 0.20
 BAND_V = 5e-3
 
-# mdac bench on the rc netlist at tt 27 C, ci run of commit b912b06
-CI_DIP_MV = 749.6
-CI_RECOVERY_NS = 9.489
+# mdac bench on the rc netlist at tt 27 C, signoff run with MRPT at 5.5 um
+CI_DIP_MV = 750.2
+CI_RECOVERY_NS = 9.480
 
 # booster bench figures, the defaults of the command line
 BOOSTER_RUN = "benches/booster.py on build/extracted/telescopic_ota.spice, tt 27 C"
-BOOSTER_FIGURES = dict(ugf_n_mhz=362.18, ugf_p_mhz=260.35, pm_n_deg=36.377, pm_p_deg=36.081, crossover_mhz=164.96)
+BOOSTER_FIGURES = dict(ugf_n_mhz=362.82, ugf_p_mhz=261.11, pm_n_deg=36.362, pm_p_deg=35.588, crossover_mhz=165.31)
 
 TERMINALS = "dgsb"
 INTRINSIC = [f"c{row}{column}" for row in "dgs" for column in "dgs"]
@@ -351,7 +351,7 @@ def report(arguments, folder):
     inputs, result = loops["nmos", side]
     current = abs(values[unit["tail"], "id"])
     delay = figures[net]["farthest"]
-    lines.append(f"mdac bench on {EXTRACTED.relative_to(ROOT)} at {CORNER} {TEMP} C, this run against ci b912b06")
+    lines.append(f"mdac bench on {EXTRACTED.relative_to(ROOT)} at {CORNER} {TEMP} C, this run against signoff run")
     lines.append("")
     lines.append(f"booster_dip_mv       {printed['booster_dip_mv']:8.1f} {CI_DIP_MV:8.1f}")
     lines.append(f"booster_recovery_ns  {printed['booster_recovery_ns']:8.3f} {CI_RECOVERY_NS:8.3f}")

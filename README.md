@@ -57,7 +57,7 @@ Other targets serve while designing.
 | `doc/models/` | behavioural ngspice decks that check the settling and CMFB models, and the script that prints the model figures no test prints |
 | `doc/gmid_tables/` | the wider lookup probe of the gm/ID tables and the table figures that `doc/gmid_tables.md` quotes |
 | `doc/ci_budget/` | the spread of run times of the same deck on one core |
-| `doc/benches/` | the runs behind `doc/benches.md`: longer starts, held and free residue, time step, the chart of the measured phase, the second simulation of the loop gain, the convergence runs of `mdac_mc`, the hand checks of `swing` and `noise`, and the node study of the booster loops |
+| `doc/benches/` | the runs behind `doc/benches.md`: longer starts, held and free residue, time step, the chart of the measured phase, the second simulation of the loop gain, the convergence runs of `mdac_mc`, the hand checks of `swing` and `noise`, the headroom study behind the length of MRPT, the common mode of the `mdac` bench through its first periods, and the node study of the booster loops |
 | `doc/figures/` | gm/ID and model charts and the layout picture, each with a note that names its source, written by `make plots` |
 | `tests/` | unit tests, their case files and fault patches |
 

@@ -7,7 +7,7 @@ The benches run the cell `telescopic_ota` in the circuit that it serves, the fir
 | `ac` | `benches/ac.spice` | `gain_db`, `ugf_mhz`, `replica_error_mv` |
 | `mdac` | `benches/mdac.spice`, with `benches/mdac_post.py` | `settle_ns`, `final_error_mv`, `cm_error_mv`, `cm_drift_mv`, `idd_ma`, `slew_v_per_us`, `booster_dip_mv`, `booster_recovery_ns`, `settle_numpy_ns`, `settle_gap_ns` |
 | `loop` | `benches/loop.spice` | `pm_deg`, `crossover_mhz` |
-| `swing` | `benches/swing.spice`, with `doc/benches/swing_check.py` | `swing_vpp`, `swing_low_v`, `swing_high_v`, `swing_peak_db`, `swing_end_low_v`, `swing_end_high_v`, `swing_cm_mv` |
+| `swing` | `benches/swing.spice`, with `doc/benches/swing_check.py` and `doc/benches/swing_headroom.py` | `swing_vpp`, `swing_low_v`, `swing_high_v`, `swing_peak_db`, `swing_end_low_v`, `swing_end_high_v`, `swing_cm_mv` |
 | `mdac_mc` | `benches/mdac_mc.spice` | `offset_mv`, `cm_error_mv`, `cm_drift_mv`, `cmfb_shift_mv` |
 | `noise` | `benches/noise.spice`, with `doc/benches/noise_check.py` | `input_nv_rthz`, `input_1khz_nv_rthz`, `gain_1khz_db` |
 | `booster` | command bench `benches/booster.py` with `benches/booster.spice` (`doc/boosters.md`) | `pm_n_deg`, `pm_p_deg`, `ugf_n_mhz`, `ugf_p_mhz`, `crossover_mhz`, `pm_main_deg`, `ugf_n_ratio`, `ugf_p_ratio` |
@@ -119,6 +119,20 @@ The CMFB is started at its DC steady state, which leaves out the charge that its
 | 12 | 32.30 | 0.02 | 97 |
 
 Two more periods change `cm_error_mv` by 5.0 mV, so the bench's reading after its start is 7.6 mV below the settled error of 32.3 mV, and the settled error misses the 30 mV row at tt 27 °C. Finding R15 expected a change below 1 mV. The case is listed as `polesize:misses:mdac_cm_convergence`, and the row `cm_drift` stays pending with it. The `mdac_mc` bench below starts from the steady state that a probe run of two periods finds. A probe of one period, tried once in a copy of this deck that is not kept (tt 27 °C), still read 1.45 mV low with a drift of 1.24 mV, because the first period after the operating point settles less than the later ones. A probe of two periods would add about 5 s to a run whose budget is 30 s, and the common mode would have to be read in the held phase. Running the bench long enough to settle would cost 70 s a run against its 30 s budget. On the schematic the settled error is 25.3 mV (12 periods in front), so the layout adds about 7 mV. The replica error of the `ac` bench is only 6 to 8 mV, so most of the settled error comes from switch injection and clock coupling in the CMFB, not from the replica.
+
+`doc/benches/mdac_common_mode.py` shows where the common mode leaves the DC relation. It runs this bench on the RC netlist of `signoff extract` at ss 125 °C, with the kit library's ss section and so with nominal resistors and capacitors, and reads the voltage on C2 against the relation, s = `cmfb` − `cmref` − common mode + `vcm`, 0.1 ns before φ1e falls in the second φ1 and at the end of the first amplify phase, once as the bench runs and once with a held residue of +0.5 V, so that the output keeps its sign through the phase change:
+
+```
+signoff extract signoff/telescopic_ota.toml
+build/venv/bin/python doc/benches/mdac_common_mode.py --corner ss --temp 125
+```
+
+| held residue | s, end of φ1 (mV) | s, end of φ2 (mV) | common mode, φ1 (mV) | common mode, φ2 (mV) | least input common mode (mV) |
+|---|---|---|---|---|---|
+| −0.5 V | −0.49 | −17.55 | +8.50 | +25.46 | −239.82 |
+| +0.5 V | −1.99 | −19.65 | +10.04 | +27.19 | −239.82 |
+
+In φ1 the common mode sits at the replica error and C2 within 2 mV of the relation. In the amplify phase s is 17 to 18 mV lower and the common mode as much higher, whether or not the residue changes sign. The step comes with the phase change, in which the input common mode of the OTA falls by 240 mV while the MDAC's input switches open. Which of the charges moved in that change stays on `cmfb` was not separated.
 
 Finding R10 was run on the schematic at tt 27 °C with a copy of the netlist that puts a source of 15 mV in series with the replica's gate (`doc/benches/mdac_studies.py hold`). With the previous residue held differentially, as the bench does, the settled common-mode error grows by 20.3 mV (25.3 to 45.6 mV); with both outputs held against ground in φ1 it grows by 24.1 mV (31.4 to 55.5 mV), and it reads 6 mV higher with no offset at all. The floating hold is therefore kept, but the CMFB passes a replica error to the output by about 1.35 rather than 1, because the injection of its switches depends on the levels they pass.
 
@@ -299,9 +313,9 @@ The bench's operating point on the RC netlist depends on `.option noopiter` and 
 
 Every pin of the cell that the bench moves is held by an `sp` port: `outp` and `outn` at the common mode ± level/2, `inp` and `inn` at `vcm` ± the input difference/2, and `cmfb`. Each output carries 1 pF to ground, as in the `ac` bench, and the CMFB clocks are held in φ1 for every operating point.
 
-Before the levels, the bench runs the MDAC of `benches/mdac.spice` on the same instance of the cell for its first period: φ1 with the −0.5 V residue of the period before held on the outputs, then an amplify phase with d = −1 that ends in a +0.5 V residue. The MDAC's capacitors and kit switches hang on the cell's pins through ideal switches that are closed for this transient only. Meanwhile the ports let go of the pins through 1 TΩ and the 1 pF loads are taken off, so the cell sees the MDAC of `mdac.spice` and nothing else. The CMFB starts at its DC relation and runs with the clocks of `mdac.spice`. The output common mode at the end of the amplify phase, where `mdac.spice` reads `cm_regular`, is the common mode of every level. On the RC netlist the probe reads the same level as the `mdac` bench within 0.2 mV at ss 125 °C (1.0240 V against 1.0242 V).
+Before the levels, the bench runs the MDAC of `benches/mdac.spice` on the same instance of the cell for its first period: φ1 with the −0.5 V residue of the period before held on the outputs, then an amplify phase with d = −1 that ends in a +0.5 V residue. The MDAC's capacitors and kit switches hang on the cell's pins through ideal switches that are closed for this transient only. Meanwhile the ports let go of the pins through 1 TΩ and the 1 pF loads are taken off, so the cell sees the MDAC of `mdac.spice` and nothing else. The CMFB starts at its DC relation and runs with the clocks of `mdac.spice`. The output common mode at the end of the amplify phase, where `mdac.spice` reads `cm_regular`, is the common mode of every level. In the CI run below, `swing_cm_mv` lies within 0.15 mV of the common mode that the `mdac` bench reads at the same point, at each of the nine points.
 
-The common mode that the cell holds in the MDAC is not the one that the CMFB's DC relation gives. On the RC netlist it lies 23 to 26 mV above `vcm` at the nine points, while the relation alone, with the clocks held, puts it 5 to 9 mV above `vcm` (the `ac` bench's `replica_error_mv`). The rest appears at the change from φ1 to φ2 and is described under the `mdac` bench's common-mode figures.
+The common mode that the cell holds in the MDAC is not the one that the CMFB's DC relation gives. On the RC netlist it lies 23.3 to 25.8 mV above `vcm` at the nine points, while the relation alone, with the clocks held, puts it 5.7 to 8.1 mV above `vcm` (the `ac` bench's `replica_error_mv`). The rest appears within the first amplify phase (`mdac` bench, Common mode). The probe reads the first period, as the `mdac` bench does. The settled level from which `mdac_mc` starts lies between 0.3 mV below and 1.8 mV above it at the three 125 °C points (24.7 to 25.1 mV, `signoff sim signoff/telescopic_ota.toml mdac_mc --samples 0` at each point), and 6.8 mV above it at tt 27 °C, where the swing has 40 % margin.
 
 The level servo is a Newton loop in the control section. At each level it runs `sp` at 1 kHz (with `keepopinfo`), reads the DC currents of the two output ports and the real part of the port admittances, and moves the input difference and `cmfb` until the outputs carry no differential and no common-mode current. That point is the operating point of the open outputs at that level. The ends are found in the same way with the input overdriven by `vover` = ±0.6 V: the unknowns are then the level and `cmfb`. Each level starts from the two levels before it, extrapolated. A point is taken once the next correction is below 0.5 mV of level, 50 µV of input and 0.2 mV of `cmfb`. Where the gain is below a quarter of the gain at 0 V the input may be 2 mV off, and below a sixteenth any amount, because such a level lies far outside the band. A level that takes more than nine runs stops the run with an error.
 
@@ -358,38 +372,65 @@ build/venv/bin/python doc/benches/swing_check.py --corner ff --temp 125
 
 | quantity, schematic, ff 125 °C | value |
 |---|---|
-| `xp2`, \|V_DSAT\| of MPC2 | 1.4341 V, 0.1595 V |
+| `xp2`, \|V_DSAT\| of MPC2 | 1.4728 V, 0.1583 V |
 | `xn1`, V_DSAT of MNC1 | 0.5613 V, 0.1199 V |
 | output common mode at rest | 1.0011 V |
-| MPC2 leaves saturation at | +0.5469 V |
+| MPC2 leaves saturation at | +0.6270 V |
 | MNC1 leaves saturation at | +0.6398 V |
-| swing by hand, MPC binding on both sides | 1.0939 Vpp |
-| bench edges, swing | ±0.5104 V, 1.0207 Vpp |
-| gain at +0.4733 V, bench and `ac` | 73.174 dB, 73.155 dB |
+| swing by hand, MPC binding on both sides | 1.2539 Vpp |
+| bench edges, swing | ±0.5250 V, 1.0501 Vpp |
+| gain at +0.4715 V, bench and `ac` | 73.536 dB, 73.349 dB |
 
-The PMOS cascode binds, as `doc/first_cut.md` expects, and the hand figure matches its estimate of 1.10 Vpp. The bench edge, however, lies 37 mV inside the level at which MPC2 reaches V_SD = V_DSAT: with `xp2` held at its rest level, MPC2 still has about 18 mV above V_DSAT where the gain is down by 6 dB. The gain falls as the cascode approaches the edge of saturation, not only beyond it, so the hand estimate is an upper bound of the 6 dB swing rather than the lower estimate that `doc/first_cut.md` takes it for.
+With MRPT at 5.5 um the two cascodes reach V_DS = V_DSAT within 13 mV of each other at ff 125 °C, and the PMOS cascode still binds by that much. The bench edge lies 102 mV inside the hand level. With both cascodes this close to the edge of saturation at the same level, the gain is down by 6 dB well before either leaves it, so the hand figure is an upper bound of the 6 dB swing. The bench and `ac` agree within 0.19 dB at the last level inside the band.
 
 ### Results
 
-`signoff sim signoff/telescopic_ota.toml swing` on the RC netlist of the layout at commit 3f3f7b9. The row `output_swing` (at least 1.0 Vpp) is met at the nine points, with 1% margin at ff 125 °C.
+`signoff run` on the RC netlist of the layout with MRPT at 5.5 um (the commit that set that length). The row `output_swing` (at least 1.0 Vpp) is met at the nine points, with 8.8 % margin at ss 125 °C.
 
-| point | swing_vpp | swing_low_v | swing_high_v | swing_peak_db | ends (V) |
-|---|---|---|---|---|---|
-| tt −40 °C | 1.6100 | −0.8048 | 0.8053 | 84.83 | −1.5810, 1.5809 |
-| tt 27 °C | 1.3592 | −0.6794 | 0.6798 | 84.12 | −1.5785, 1.5784 |
-| tt 125 °C | 1.0306 | −0.5151 | 0.5155 | 82.25 | −1.5746, 1.5746 |
-| ss −40 °C | 1.5203 | −0.7598 | 0.7605 | 87.20 | −1.5809, 1.5808 |
-| ss 27 °C | 1.3054 | −0.6524 | 0.6530 | 87.19 | −1.5784, 1.5784 |
-| ss 125 °C | 1.0301 | −0.5148 | 0.5153 | 85.79 | −1.5749, 1.5748 |
-| ff −40 °C | 1.6705 | −0.8351 | 0.8354 | 80.81 | −1.5811, 1.5809 |
-| ff 27 °C | 1.4004 | −0.7000 | 0.7004 | 79.92 | −1.5784, 1.5784 |
-| ff 125 °C | 1.0103 | −0.5049 | 0.5054 | 77.52 | −1.5745, 1.5744 |
+| point | swing_vpp | swing_low_v | swing_high_v | swing_peak_db | ends (V) | swing_cm_mv |
+|---|---|---|---|---|---|---|
+| tt −40 °C | 1.6284 | −0.8140 | 0.8144 | 84.80 | −1.5331, 1.5330 | 24.11 |
+| tt 27 °C | 1.4013 | −0.7004 | 0.7009 | 84.16 | −1.5304, 1.5303 | 24.29 |
+| tt 125 °C | 1.0980 | −0.5488 | 0.5492 | 82.41 | −1.5275, 1.5274 | 24.08 |
+| ss −40 °C | 1.5731 | −0.7863 | 0.7868 | 87.21 | −1.5341, 1.5340 | 23.56 |
+| ss 27 °C | 1.3492 | −0.6744 | 0.6748 | 87.24 | −1.5322, 1.5321 | 23.33 |
+| ss 125 °C | 1.0880 | −0.5438 | 0.5442 | 85.91 | −1.5290, 1.5289 | 23.36 |
+| ff −40 °C | 1.6923 | −0.8459 | 0.8463 | 80.79 | −1.5299, 1.5298 | 25.77 |
+| ff 27 °C | 1.4560 | −0.7278 | 0.7282 | 79.97 | −1.5279, 1.5278 | 25.57 |
+| ff 125 °C | 1.0892 | −0.5444 | 0.5448 | 77.74 | −1.5251, 1.5250 | 25.14 |
 
-The swing depends on temperature far more than on the process corner: 1.52 to 1.67 Vpp at −40 °C, 1.31 to 1.40 Vpp at 27 °C and 1.01 to 1.03 Vpp at 125 °C. The two edges lie within 0.7 mV of each other at every point. At ff 125 °C the gain falls from 72.9 dB at +0.472 V to 62.2 dB at +0.630 V, against a peak of 77.5 dB.
+The swing depends on temperature far more than on the process corner: 1.57 to 1.69 Vpp at −40 °C, 1.35 to 1.46 Vpp at 27 °C and 1.09 to 1.10 Vpp at 125 °C. The two edges lie within 0.5 mV of each other at every point.
+
+### Headroom at 125 °C and the length of MRPT
+
+With MRPT at 6 um, as the first cut drew it, the bench read 0.959 Vpp at ss 125 °C, 1.005 Vpp at tt 125 °C and 1.037 Vpp at ff 125 °C. At 125 °C the output that rises takes MPC out of saturation first. `doc/benches/swing_headroom.py` reads V_DS − V_DSAT at rest of every device in the signal path on the schematic, with the outputs 24 mV above `vcm`, at the nine points and for several lengths of MRPT, the triode device that sets `xp` and with it MP's source-drain voltage (`doc/benches/swing_headroom.txt`):
+
+```
+build/venv/bin/python doc/benches/swing_headroom.py --jobs 2 > doc/benches/swing_headroom.txt
+```
+
+| MRPT L (um) | least MP margin | least MPC margin | xp at ss 125 °C (V) |
+|---|---|---|---|
+| 6 | 136.6 mV, ff −40 °C | 222.3 mV, ss 125 °C | 1.4197 |
+| 5.5 | 99.1 mV, ff 125 °C | 264.7 mV, ss 125 °C | 1.4608 |
+| 5.25 | 80.2 mV, ff 125 °C | 284.9 mV, ss 125 °C | 1.4803 |
+| 5 | 61.8 mV, ff 125 °C | 304.5 mV, ss 125 °C | 1.4993 |
+| 4.5 | 26.1 mV, ff 125 °C | 341.9 mV, ss 125 °C | 1.5355 |
+
+At 6 um MP kept 137 to 162 mV above V_DSAT at every point, against 222 to 237 mV for MPC at 125 °C and 343 to 395 mV for MNC, so MP's source-drain voltage was the spare headroom. A shorter MRPT raises `xp` and moves that spare to MPC. Three lengths were run through `signoff run` on the RC netlist, each on a copy of the project with the layout drawn again:
+
+| MRPT L (um) | output_swing, least (Vpp) | settle_ns, change at worst | booster_margin_p at 125 °C | cm_error_mismatch, greatest (mV) |
+|---|---|---|---|---|
+| 6 | 0.959, ss 125 °C | (8.17 to 11.59 ns) | 40.7 to 42.3° | 47.5 |
+| 5.5 | 1.088, ss 125 °C | +9.6 %, ff −40 °C | 38.1 to 38.3° | 49.4 |
+| 5.25 | 1.105, ff 125 °C | +10.3 %, ff −40 °C | 37.4 to 38.0° | 43.4 |
+| 5 | 1.114, ff 125 °C | +10.7 %, ff −40 °C | 37.1 to 37.9° | 45.8 |
+
+MRPT is drawn at 5.5 um, the longest of these that clears the row at every point. It keeps MP 99 mV above V_DSAT and moves the ringing of the `mdac` step at ff −40 °C by one cycle (9.05 to 9.92 ns), which stays below the tenth that a change may cost the listed `settling` miss. At 5.25 and 5 um that change passes a tenth. Against the first cut, the change costs at most 0.11 dB of DC gain and 0.02 nV/rtHz of input noise, and it moves the supply current by less than 1 uA. It lowers the PMOS booster's phase margin at 125 °C by 2.4 to 4.2°, within the listed `booster_margin` miss, the replica error by 0.3 to 0.4 mV, `cm_error` by 0.3 to 0.7 mV and `cm_drift` by up to 0.36 mV.
 
 ### Cost
 
-A run takes 32 to 35 `sp` runs. On one core with `taskset`, `polesize deck benches/swing.spice --include build/extracted/telescopic_ota.spice` took 17.9 to 23.4 s in five runs at ss −40 °C, the point with the most iterations (4214), and 16.3 and 19.9 s at tt −40 °C (3754 iterations), or 25.7 s while another run held the next core. The spread follows the load of the other work on the machine. Reading the kit and the netlist takes 4.6 to 6.7 s of it. The 25 s budget is kept at the slowest point in most runs, with little margin, and the run above it stands as `polesize:misses:swing_cost`. The nine points of `signoff sim` took 81 s on two cores.
+A run takes about 40 `sp` runs and one transient of 19.8 ns. On one core with `taskset`, `signoff`'s own deck of the run above took 20.0 and 20.0 s at ss −40 °C, 18.0 and 20.4 s at tt −40 °C and 12.1 and 12.7 s at ss 125 °C, three runs at a time on separate cores, against the 25 s budget. An earlier run above the budget stands as `polesize:misses:swing_cost`.
 
 ## The `noise` bench
 

@@ -185,35 +185,35 @@ No output current and C_g reproduce all four figures of the review with a 5 mV b
 
 ## Models against the benches
 
-`doc/boosters/model_check.py` holds both models against the benches once, at tt 27 °C on the RC netlist, and writes `doc/boosters/model_check.txt` in about 45 s on one core. It runs one operating point of the schematic in the set-up of the `loop` bench, reads the small-signal parameters and the BSIM4 capacitances of every booster device, adds the wiring capacitance of each net from `polesize parasitics` (`build/extracted/telescopic_ota.spice`), and takes c_gs from the cascode's gate row (−cgs + cgso of the kit's one BSIM4 instance). The bench figures are those of the `booster` bench in the table above. The targets are 15 % on the unity-gain frequency, 10° on the phase margin and 20 % on the recovery time.
+`doc/boosters/model_check.py` holds both models against the benches once, at tt 27 °C on the RC netlist, and writes `doc/boosters/model_check.txt` in about 45 s on one core. It runs one operating point of the schematic in the set-up of the `loop` bench, reads the small-signal parameters and the BSIM4 capacitances of every booster device, adds the wiring capacitance of each net from `polesize parasitics` (`build/extracted/telescopic_ota.spice`), and takes c_gs from the cascode's gate row (−cgs + cgso of the kit's one BSIM4 instance). The bench figures are those of the `booster` bench in the `signoff run` with MRPT at 5.5 um, whose PMOS loops at tt 27 °C cross at 261.1 MHz with 35.6° against the 260.4 MHz and 36.1° of the table above. The targets are 15 % on the unity-gain frequency, 10° on the phase margin and 20 % on the recovery time.
 
 | node, side 1 | device (fF) | wiring (fF) | model input (fF) |
 |---|---|---|---|
-| `gn1` | 93.8 | 58.4, 20.2 of it to `gn2` | C_g 92.0, c_gs 60.2 |
+| `gn1` | 93.8 | 58.3, 20.2 of it to `gn2` | C_g 91.9, c_gs 60.2 |
 | `xn1` | 97.5 | 40.0 | C_x 77.2 |
-| `dn1` | 65.4 | 57.3 | C_d 122.6 |
-| `mn1` | 65.3 | 45.5 | C_m 110.8 |
-| `gp1` | 148.4 | 60.7, 6.9 of it to `gp2` | C_g 105.6, c_gs 103.5 |
-| `xp1` | 167.0 | 62.0 | C_x 125.6 |
-| `dp1` | 111.4 | 48.6 | C_d 160.0 |
-| `mp1` | 66.4 | 46.6 | C_m 113.0 |
+| `dn1` | 65.4 | 57.1 | C_d 122.5 |
+| `mn1` | 65.3 | 45.3 | C_m 110.6 |
+| `gp1` | 148.5 | 60.6, 6.9 of it to `gp2` | C_g 105.6, c_gs 103.5 |
+| `xp1` | 170.2 | 62.0 | C_x 128.8 |
+| `dp1` | 111.4 | 48.5 | C_d 159.9 |
+| `mp1` | 66.4 | 46.5 | C_m 112.8 |
 
 | figure, side 1 | model | `booster` bench | result |
 |---|---|---|---|
-| `ugf_n_mhz` | 368.1 | 362.2 | +1.6 %, met |
-| `pm_n_deg` | 41.8 | 36.4 | +5.4°, met |
-| `ugf_p_mhz` | 250.0 | 260.4 | −4.0 %, met |
-| `pm_p_deg` | 38.3 | 36.1 | +2.2°, met |
+| `ugf_n_mhz` | 368.5 | 362.8 | +1.6 %, met |
+| `pm_n_deg` | 41.8 | 36.4 | +5.5°, met |
+| `ugf_p_mhz` | 248.0 | 261.1 | −5.0 %, met |
+| `pm_p_deg` | 38.5 | 35.6 | +3.0°, met |
 
-The model puts the second pole of both boosters at the sensing node, at 522 MHz (NMOS) and 290 MHz (PMOS), as the bench's study found. Counted whole in C_g, as the first form of the model did, c_gs read ω4 low by 20 % (289.3 MHz) and 32 % (178.0 MHz) and the margin 14° high, which missed every target.
+The model puts the second pole of both boosters at the sensing node, at 522 MHz (NMOS) and 292 MHz (PMOS), as the bench's study found. Counted whole in C_g, as the first form of the model did, c_gs read ω4 low by 20 % (289.5 MHz) and 32 % (176.9 MHz) and the margin 14 and 15° high, which missed every target.
 
-The recovery model is held against `gn2`, the NMOS output that falls by 749.6 mV at tt 27 °C, with the tail current of its booster (57.3 uA), the whole gate node (C_g + c_gs = 149.2 fF, because a large dip leaves the cascode source behind), the loop's ω4 of 384.5 MHz and a delay of 3.50 ns, the time from the φ2 edge to the lowest point of `gn2` in the same run.
+The recovery model is held against `gn2`, the NMOS output that falls by 750.2 mV at tt 27 °C, with the tail current of its booster (57.3 uA), the whole gate node (C_g + c_gs = 149.1 fF, because a large dip leaves the cascode source behind), the loop's ω4 of 385.0 MHz and a delay of 3.50 ns, the time from the φ2 edge to the lowest point of `gn2` in the same run.
 
 | figure | model (ns) | `mdac` bench (ns) | result |
 |---|---|---|---|
-| `booster_recovery_ns` | 6.47 | 9.49 | −31.9 %, missed |
-| `gn2` back within 5 mV | 6.47 | 7.97 | −18.9 %, met |
-| `gn2` return from its lowest point | 2.97 | 4.48 | −33.7 %, missed |
+| `booster_recovery_ns` | 6.46 | 9.48 | −31.8 %, missed |
+| `gn2` back within 5 mV | 6.46 | 7.96 | −18.8 %, met |
+| `gn2` return from its lowest point | 2.97 | 4.46 | −33.5 %, missed |
 
 The return is first order in the model, while on the bench `gn2` overshoots its level before it settles, as a loop with 36° of margin does. The model leaves that ring out. `booster_recovery_ns` is set by `gn1`, which moves by only 172 mV but follows the ringing of the main output. The recovery model stays as it is and its miss is listed as `polesize:misses:booster_recovery_model`.
 

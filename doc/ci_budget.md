@@ -49,7 +49,7 @@ Each run of a bench has a budget on one core. The times below are single runs of
 | `ac` | 15 s | 13.8 and 14.1 s at tt 27 °C, at commit b912b06 | one, twice |
 | `mdac` | 30 s | 22.9 s at tt 27 °C, 26.5 s at ss 125 °C, 27.5 s at tt −40 °C | three |
 | `loop` | 15 s | 10.4 to 13.7 s, slowest ss 27 °C | nine |
-| `swing` | 25 s | 17.9 to 23.4 s at ss −40 °C in five runs, 16.3 and 19.9 s at tt −40 °C, 25.7 s once with another run on the next core | two |
+| `swing` | 25 s | with its MDAC probe and MRPT at 5.5 um, `signoff`'s own deck under `ngspice -b`, three runs at a time on separate cores: 20.0 and 20.0 s at ss −40 °C, 18.0 and 20.4 s at tt −40 °C, 12.1 and 12.7 s at ss 125 °C. Before the probe, 17.9 to 23.4 s at ss −40 °C in five runs, 16.3 and 19.9 s at tt −40 °C, 25.7 s once with another run on the next core | three |
 | `noise` | 15 s | 6.0 to 7.8 s, slowest ff 125 °C | nine |
 | `mdac_mc` | 15 s | 13.6, 15.5 and 11.9 s at tt 27 °C, sample 2 | one, three times |
 | `booster` | 15 s | 3.8 s at tt 27 °C (8 Newton iterations) and 28.7 s at ff −40 °C (4809), started from the schematic's operating point (`benches/booster.py` on signoff's header of each point, `doc/boosters.md`); before that start 4.6 to 11.3 s at the nine points | two |
@@ -86,5 +86,7 @@ At step 3 ngspice's own start failed on the first cut's extracted netlist at two
 ## Risks for the next steps
 
 `doc/ci_budget/run_spread.py` runs the step probe and the `mdac` bench three times each, in turn on one core, at tt 27 °C on the RC netlist. On 2026-12-21, on the layout of commit b912b06 and an eight-core AMD EPYC machine, two passes gave 10.4 to 24.8 s for the step probe and 13.3 to 32.5 s for an `mdac` run, with the same count of Newton iterations in every run (1777 and 4026). The time of the same deck varies by a factor of up to 2.4 on this machine, so an `mdac` run can exceed its 30 s budget on a slow pass, and four fault entries rerun it at nine points. Its deck must keep the 50 ps maximum step and the short save list of the plan.
+
+After MRPT went from 6 to 5.5 um, which changes a length and no finger count, `doc/ci_budget/run_spread.py` gave 10.1 to 12.4 s for the step probe (transient 3.40 to 3.64 s, 1777 iterations at 642 time points, as before) and 13.7 to 14.3 s for an `mdac` run (transient 7.99 to 8.61 s, 3961 iterations at 1551 time points), three runs each on one core. The step probe at tt 27 °C thus costs 0.11 to 0.12 s of transient per simulated nanosecond on this machine, against the layout budget of 0.3 and the 0.31 that `doc/layout.md` records for the same point on the machine of its runs.
 
 The `swing` and `mdac_mc` runs sit close to their budgets, and each has overrun once (`polesize:misses:swing_cost`, `polesize:misses:mdac_mc_cost`). A resize that adds fingers on a supply net raises both by the growth of the RC netlist, so their counts of Newton iterations are worth recording with every resize. The 40 samples of `mdac_mc` are the largest single item of the spec check, about 40 runs of 11 to 15 s on two cores.

@@ -4,6 +4,8 @@ The sizes of the first cut of the gain-boosted telescopic OTA come from the hand
 
 Every transistor is built from one unit finger, 12 um wide for both `nfet_01v8` and `pfet_01v8`, and is sized by its finger count and length only. The netlist writes each device as `w=12 nf=1 m=fingers`. The first cut was drawn with 4 um fingers. At the layout step the unit went to 12 um, because the extracted netlist of 383 fingers cost too much to simulate, and the cell now has 160. The finger counts were divided by three or rounded, so that the main-branch devices keep their width and every device keeps its current density at the new bias unit. A 12 um finger and every multiple of it lie in the kit's widest model bin (W from 7 to 100 um), which the gm/ID tables also use.
 
+The first cut drew MRPT at 6 um. It is now 5.5 um, which raises `xp` by 30 to 41 mV and gives the PMOS cascode the headroom that the output swing needs at 125 °C (`doc/benches.md`, Headroom at 125 °C). The operating points, margins and swing below are those of the current sizes, from `make first-cut`. The DC gain, unity-gain frequency and replica figures are the first cut's at 6 um, and the change moves the DC gain on the RC netlist by at most 0.11 dB.
+
 The bias unit is 30 uA. The reference diode MB0 is one finger, and it must run at the 2.5 uA/um of the tail device MN, so the unit tripled with the finger width. The currents of the bias network, the replica and the booster sensing devices tripled with it.
 
 ## Circuit
@@ -23,7 +25,7 @@ The bias unit is 30 uA. The reference diode MB0 is one finger, and it must run a
 
 The currents are those of the `op_points` deck below. A booster's current is its tail plus its sensing device (57 + 29 uA for the NMOS booster, 55 + 28 uA for the PMOS booster).
 
-Each booster is a differential pair with a current-mirror load. Its input is level-shifted from the cascode source by a diode-connected sensing device whose source sits on that node (MBN1S on `xn1`, MBP1S on `xp1`), so the booster input does not limit the output swing. The pair and the sensing device run at the same current density, so the booster's tail node sits at the cascode source level at every corner. The NMOS boosters compare against `vrefn`, which is a long diode (MRNS, L = 8 um) standing on the tail node, so `xn` tracks the tail by a V_GS difference. The PMOS boosters compare against `vrefp`, which is a diode (MRPS) below a triode device (MRPT, L = 6 um) that sets MP's source-drain voltage.
+Each booster is a differential pair with a current-mirror load. Its input is level-shifted from the cascode source by a diode-connected sensing device whose source sits on that node (MBN1S on `xn1`, MBP1S on `xp1`), so the booster input does not limit the output swing. The pair and the sensing device run at the same current density, so the booster's tail node sits at the cascode source level at every corner. The NMOS boosters compare against `vrefn`, which is a long diode (MRNS, L = 8 um) standing on the tail node, so `xn` tracks the tail by a V_GS difference. The PMOS boosters compare against `vrefp`, which is a diode (MRPS) below a triode device (MRPT, L = 5.5 um) that sets MP's source-drain voltage.
 
 The CMFB level shift comes from the replica column: MPR is one finger of MP, MPCR one finger of MPC with its gate on `vrefp`, so MPR sits near MP's source-drain voltage, and MRR sinks one unit current. The replica gate `cmref` is the V_bias of section 4.3, and C1 stores `vcm` minus `cmref`.
 
@@ -39,12 +41,12 @@ The figures below were printed by `polesize deck doc/first_cut/op_points.spice -
 | MNI1 | V_GS, V_DS (V) | 0.773, 0.192 | 0.837, 0.144 | 0.695, 0.255 |
 | MNI1 | gm (mS) | 3.63 | 4.06 | 3.08 |
 | MNC1 | gm/gds | 56 | 63 | 43 |
-| MPC1 | gm/gds | 33 | 42 | 23 |
-| MP1 | V_SD, V_DSAT (V) | 0.326, 0.182 | 0.291, 0.159 | 0.365, 0.210 |
+| MPC1 | gm/gds | 34 | 43 | 24 |
+| MP1 | V_SD, V_DSAT (V) | 0.291, 0.183 | 0.259, 0.160 | 0.326, 0.211 |
 | MN | V_DS (V), current (uA) | 0.226, 488 | 0.160, 468 | 0.305, 507 |
 | all | supply current including `ibias` (uA) | 887 | 852 | 920 |
 
-Every device but MRPT and the CMFB switches is in saturation at the three points. The deck prints the least V_DS − V_DSAT over them as `least_margin_mv`, which is 117, 80 and 155 mV. The 80 mV belong to MNI at ss −40 °C.
+Every device but MRPT and the CMFB switches is in saturation at the three points. The deck prints the least V_DS − V_DSAT over them as `least_margin_mv`, which is 108, 80 and 116 mV. The 80 mV belong to MNI at ss −40 °C, the others to MP.
 
 The input pair has less gm than in the 4 um cut (4.06 mS at tt 27 °C), for two reasons. MNI carries 230 uA against 245 uA, because MN carries 488 uA against 500 uA and the current of MRNS, which comes out of the tail, tripled. Also, at equal current density the 12 um finger gives about 6 % less gm/ID than the 4 um one (15.8 against 16.8 1/V at 4.8 uA/um, L = 0.15 um, in the tt 27 °C tables of either width).
 
@@ -102,11 +104,11 @@ The output can move between `xn` plus MNC's V_DSAT and `xp` minus MPC's V_DSAT o
 
 | corner | lower limit (V) | upper limit (V) | differential swing (Vpp) |
 |---|---|---|---|
-| tt 27 °C | 0.51 | 1.34 | 1.35 |
-| ss −40 °C | 0.37 | 1.39 | 1.57 |
-| ff 125 °C | 0.68 | 1.27 | 1.10 |
+| tt 27 °C | 0.51 | 1.37 | 1.50 |
+| ss −40 °C | 0.37 | 1.42 | 1.70 |
+| ff 125 °C | 0.68 | 1.31 | 1.26 |
 
-The upper limit binds at every corner. A `vcm` of 0.98 V would centre the window at ff 125 °C and give 1.19 Vpp there. The 6 dB criterion of the `swing` bench allows some triode operation beyond these limits, so the figures are a lower estimate.
+The upper limit binds at every corner, at ff 125 °C by 4 mV only, so the window there is centred on `vcm`. The `swing` bench holds the outputs about the common mode that the cell keeps in the MDAC, 23 to 26 mV above `vcm` on the RC netlist, and its 6 dB band ends before either cascode leaves saturation. On the schematic at ff 125 °C its edge lies 102 mV inside the limit above (`doc/benches.md`, Hand check), so these figures are upper bounds. The bench reads 1.09 to 1.10 Vpp at 125 °C.
 
 ## CMFB switches
 
@@ -117,5 +119,5 @@ Each CMFB switch is a transmission gate of one finger of each type at L = 0.15 u
 - MN runs 10 % below its mirror ratio because its V_DS is 0.23 V against 0.70 V on MB0. MP's 8 fingers absorb most of this, and the replica carries 4 % more current per finger than MP at tt 27 °C. The replica error (`cmfb` minus `cmref`) is 1.6 to 4.0 mV over the nine points on the schematic, against the 20 mV budget for systematic error, mismatch and injection together. It has not been measured on an extracted 12 um netlist.
 - The booster sensing devices carry 29 uA each, three times the 4 um cut's, and MBN1S takes its current out of the NMOS cascode. Together with MRNS's share of the tail, this leaves MNC with 201 uA against MNI's 230 uA, and the unity-gain frequency on the schematic at tt 27 °C is 432 MHz against 481 MHz in the 4 um cut. The supply current rose by about 140 uA at each of the three points.
 - The extracted output load of the 4 um layout was about 0.7 pF per side larger than the hand estimate, so the settling margin above is smaller than it reads.
-- The upper swing limit binds, and ff 125 °C leaves 0.10 Vpp of margin by the estimate above.
+- The output swing is 1.088 Vpp at ss 125 °C and 1.089 Vpp at ff 125 °C on the RC netlist, 9 % above the 1.0 Vpp row, with the output common mode 23 to 26 mV above `vcm`. A common mode closer to `vcm` would widen it at ss and narrow it at ff.
 - The booster output excursion during slewing is not limited yet (design review R9).
