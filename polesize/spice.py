@@ -1,5 +1,6 @@
 """Batch ngspice runs on the kit's models, one thread and one folder each."""
 
+import math
 import os
 import re
 import shutil
@@ -79,3 +80,14 @@ def values(output):
     for name, value in re.findall(rf"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)", output):
         found[name.lower()] = float(value)
     return found
+
+
+def figures(output, names):
+    """The named figures of an ngspice log; each must be printed and finite."""
+    found = values(output)
+    for name in names:
+        if name not in found:
+            raise SpiceError(f"no figure {name} in the log")
+        if not math.isfinite(found[name]):
+            raise SpiceError(f"figure {name} is {found[name]}")
+    return {name: found[name] for name in names}

@@ -5,7 +5,6 @@ import pytest
 from decks import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
-PRINTED = "s_phi1_mv = -0.5\ns_phi2_mv = -17.5\ncm_phi1_mv = 8.5\ncm_phi2_mv = 25.5\ninput_dip_mv = -240\n"
 
 
 def study():
@@ -25,13 +24,3 @@ def test_bench_without_a_line_it_edits_fails(line):
     bench = (ROOT / "benches/mdac.spice").read_text().replace(line + "\n", "\n", 1)
     with pytest.raises(module.StudyError, match="lacks"):
         module.study_deck(bench, 0.5)
-
-
-@pytest.mark.parametrize("printed, name", [
-    (PRINTED.replace("cm_phi2_mv = 25.5\n", ""), "cm_phi2_mv"),
-    (PRINTED.replace("s_phi1_mv = -0.5", "s_phi1_mv = inf"), "s_phi1_mv"),
-], ids=["missing", "garbled"])
-def test_missing_or_garbled_figure_fails(printed, name):
-    module = study()
-    with pytest.raises(module.StudyError, match=name):
-        module.figures(printed)

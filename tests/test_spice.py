@@ -72,3 +72,17 @@ def test_switch_resistance_matches_the_documented_figure_and_a_second_current(tm
     step = spice.values(spice.run(spice.deck(text, "ss", -40), tmp_path / "step"))
     decay_ns = 50.0 / math.log((level - step["early_v"]) / (level - step["late_v"])) / 100
     assert decay_ns == pytest.approx(at_one["tau_ns"], rel=0.10)
+
+
+def test_figures_are_read_by_name():
+    assert spice.figures("gain = 84.2\nugf = 4.3e8\n", ("ugf",)) == {"ugf": 4.3e8}
+
+
+@pytest.mark.parametrize("printed, name", [
+    ("gain = 84.2\n", "ugf"),
+    ("gain = 84.2\nugf = 1e999\n", "ugf"),
+    ("gain = nan\nugf = 4.3e8\n", "gain"),
+], ids=["missing", "infinite", "garbled"])
+def test_missing_or_garbled_figure_fails(printed, name):
+    with pytest.raises(spice.SpiceError, match=name):
+        spice.figures(printed, ("gain", "ugf"))

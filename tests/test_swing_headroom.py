@@ -7,7 +7,6 @@ XMRPT xpref vss vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 nf=1 m=1
 XMRPS vrefp vrefp xpref vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 m=2
 .ends
 """
-PRINTED = "mp_spare = 0.1\nmpc_spare = 0.2\nmnc_spare = 0.3\nmni_spare = 0.08\nmn_spare = 0.09\nxp = 1.45\nxn = 0.5\n"
 
 
 def study():
@@ -26,20 +25,6 @@ def test_netlist_without_one_mrpt_fails(netlist):
     module = study()
     with pytest.raises(module.StudyError, match="MRPT"):
         module.with_length(netlist, 5.5)
-
-
-def test_figures_are_read():
-    assert study().figures(PRINTED)["mpc_spare"] == pytest.approx(0.2)
-
-
-@pytest.mark.parametrize("printed, name", [
-    (PRINTED.replace("xn = 0.5\n", ""), "xn"),
-    (PRINTED.replace("mni_spare = 0.08", "mni_spare = nan"), "mni_spare"),
-], ids=["missing", "garbled"])
-def test_missing_or_garbled_figure_fails(printed, name):
-    module = study()
-    with pytest.raises(module.StudyError, match=name):
-        module.figures(printed)
 
 
 @pytest.mark.parametrize("values", [(0.06, 0.09), (0.09, 0.06)], ids=["first_least", "second_least"])

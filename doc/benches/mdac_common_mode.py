@@ -2,7 +2,6 @@
 a change of residue sign between the held phi1 and the amplify phase."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -41,7 +40,7 @@ quit 0
 
 
 class StudyError(Exception):
-    """A bench without the lines this study edits, or a run that printed no usable figure."""
+    """A bench without one of the lines this study edits."""
 
 
 def study_deck(bench, vhold):
@@ -54,16 +53,6 @@ def study_deck(bench, vhold):
     if (saves, runs, holds) != (1, 1, 1):
         raise StudyError(f"{BENCH.name} lacks one of its save, run and vhold lines")
     return text
-
-
-def figures(output):
-    found = spice.values(output)
-    for name in FIGURES:
-        if name not in found:
-            raise StudyError(f"no figure {name} in the log")
-        if not math.isfinite(found[name]):
-            raise StudyError(f"figure {name} is {found[name]}")
-    return {name: found[name] for name in FIGURES}
 
 
 def main():
@@ -80,7 +69,7 @@ def main():
         try:
             deck = spice.deck(study_deck(BENCH.read_text(), vhold), arguments.corner, arguments.temp,
                               [arguments.include])
-            found = figures(spice.run(deck, arguments.folder / f"hold_{vhold:+g}"))
+            found = spice.figures(spice.run(deck, arguments.folder / f"hold_{vhold:+g}"), FIGURES)
         except (StudyError, spice.SpiceError) as error:
             sys.exit(f"mdac_common_mode: {error}")
         print(f"| {vhold:+g} V | " + " | ".join(f"{found[name]:+.2f}" for name in FIGURES) + " |")

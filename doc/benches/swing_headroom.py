@@ -1,7 +1,6 @@
 """Saturation margins of the signal path at rest against the length of MRPT, which sets xp, at the nine points."""
 
 import argparse
-import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,7 +19,7 @@ FIGURES = MARGINS + ("xp", "xn")
 
 
 class StudyError(Exception):
-    """A netlist without MRPT or a deck that printed no usable figure."""
+    """A netlist without exactly one MRPT."""
 
 
 def with_length(netlist, length):
@@ -31,16 +30,6 @@ def with_length(netlist, length):
     return text
 
 
-def figures(output):
-    found = spice.values(output)
-    for name in FIGURES:
-        if name not in found:
-            raise StudyError(f"no figure {name} in the log")
-        if not math.isfinite(found[name]):
-            raise StudyError(f"figure {name} is {found[name]}")
-    return {name: found[name] for name in FIGURES}
-
-
 def least(rows, name):
     """The row with the smallest value of one figure."""
     return min(rows, key=lambda row: row[name])
@@ -49,7 +38,7 @@ def least(rows, name):
 def run_point(netlist, corner, temp, cmoff, folder):
     text = re.sub(r"(?m)^(\.param .*\bcmoff=)\S+", rf"\g<1>{cmoff:g}", DECK.read_text())
     output = spice.run(spice.deck(text, corner, temp, [netlist]), folder)
-    return {"corner": corner, "temp": temp, **figures(output)}
+    return {"corner": corner, "temp": temp, **spice.figures(output, FIGURES)}
 
 
 def main():
