@@ -362,6 +362,8 @@ The run log also lists each level with its gain and the input difference at whic
 | outputs that carry a fixed current | fails | fails: no operating point with the outputs at rest |
 | a garbled expression in the amplifier | fails | fails with an ngspice error |
 
+The halvings were held against six of them in a copy of `signoff`'s deck of the run below, which is not kept. At ss and ff 125 °C the band widened by 0.6 and 0.7 mV, so three halvings read the swing that much low.
+
 ### Hand check
 
 At rest the boosters hold the cascode sources `xp` and `xn`. The output that rises takes its PMOS cascode MPC out of saturation when it reaches `xp` − |V_DSAT|, and the output that falls takes its NMOS cascode MNC out when it reaches `xn` + V_DSAT. With the outputs at the common mode ± level/2, the upper edge is the smaller of 2(`xp` − |V_DSAT,MPC| − CM) and 2(CM − `xn` − V_DSAT,MNC). `doc/benches/swing_check.py` runs the bench and `doc/benches/swing_check.spice` on the schematic at ff 125 °C, reads the operating point at rest with the device probes, computes both limits on each side, and also reads the gain at the last level inside the upper edge with the open-loop circuit of `benches/ac.spice`:
