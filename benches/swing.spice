@@ -123,7 +123,8 @@ let cm = 0
 * probe: the ports let go of their pins through 1 Tohm and the bench's loads come off, so the mdac drives
 * the cell alone; the output common mode is read at the end of the amplify phase, where mdac.spice reads
 * cm_regular. Under ngbehavior=hsa the operating point of a transient takes the dc values of the sources, so
-* the mdac's switches to the cell and the servo are closed by their dc values for the transient only
+* the mdac's switches to the cell and the servo are closed by their dc values for the transient only. At ss 125 C
+* steps of 200 ps read the common mode within 0.15 mV of the 50 ps steps of mdac.spice
 alter vattach dc = 1
 alter vrelease dc = 1
 alter vportp z0 = 1e12
