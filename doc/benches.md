@@ -313,7 +313,7 @@ The bench's operating point on the RC netlist depends on `.option noopiter` and 
 
 Every pin of the cell that the bench moves is held by an `sp` port: `outp` and `outn` at the common mode ± level/2, `inp` and `inn` at `vcm` ± the input difference/2, and `cmfb`. Each output carries 1 pF to ground, as in the `ac` bench, and the CMFB clocks are held in φ1 for every operating point.
 
-Before the levels, the bench runs the MDAC of `benches/mdac.spice` on the same instance of the cell for its first period: φ1 with the −0.5 V residue of the period before held on the outputs, then an amplify phase with d = −1 that ends in a +0.5 V residue. The MDAC's capacitors and kit switches hang on the cell's pins through ideal switches that are closed for this transient only. Meanwhile the ports let go of the pins through 1 TΩ and the 1 pF loads are taken off, so the cell sees the MDAC of `mdac.spice` and nothing else. The CMFB starts at its DC relation and runs with the clocks of `mdac.spice`. The output common mode at the end of the amplify phase, where `mdac.spice` reads `cm_regular`, is the common mode of every level. In the CI run below, `swing_cm_mv` lies within 0.15 mV of the common mode that the `mdac` bench reads at the same point, at each of the nine points.
+Before the levels, the bench runs the MDAC of `benches/mdac.spice` on the same instance of the cell for its first period: φ1 with the −0.5 V residue of the period before held on the outputs, then an amplify phase with d = −1 that ends in a +0.5 V residue. The MDAC's capacitors and kit switches hang on the cell's pins through ideal switches that are closed for this transient only. Meanwhile the ports let go of the pins through 1 TΩ and the 1 pF loads are taken off, so the cell sees the MDAC of `mdac.spice` and nothing else. The CMFB starts at its DC relation and runs with the clocks of `mdac.spice`. The output common mode at the end of the amplify phase, where `mdac.spice` reads `cm_regular`, is the common mode of every level. In the `signoff run` below, `swing_cm_mv` lies within 0.15 mV of the common mode that the `mdac` bench reads at the same point, at each of the nine points.
 
 The common mode that the cell holds in the MDAC is not the one that the CMFB's DC relation gives. On the RC netlist it lies 23.3 to 25.8 mV above `vcm` at the nine points, while the relation alone, with the clocks held, puts it 5.7 to 8.1 mV above `vcm` (the `ac` bench's `replica_error_mv`). The rest appears within the first amplify phase (`mdac` bench, Common mode). The probe reads the first period, as the `mdac` bench does. The settled level from which `mdac_mc` starts lies between 0.3 mV below and 1.8 mV above it at the three 125 °C points (24.7 to 25.1 mV, `signoff sim signoff/telescopic_ota.toml mdac_mc --samples 0` at each point), and 6.8 mV above it at tt 27 °C, where the swing has 40 % margin.
 
@@ -333,7 +333,8 @@ No operating point of the bench has a loop in it, so each one is solved from scr
 | pins held through zero-volt sense sources, or b-sources that read the source currents | single operating points took 1600 to 17000 iterations on the RC netlist, against 20 to 50 with plain sources on the pins |
 | plots of every `sp` run kept | 28 s a run on the RC netlist at tt 27 °C, against 16 s with each run's plots destroyed |
 | `cmfb` port through an ideal switch, open for the probe | `sp` takes the switch as open, so the admittances lost `cmfb` and the common-mode Newton step diverged at 0 V |
-| probe with the 1 pF loads in place and the switch controls set only by their transient waveforms | under `ngbehavior=hsa` the transient's operating point takes the DC values, so the MDAC started detached; the controls are therefore set by `alter` around the transient |
+| switch controls of the probe set only by their transient waveforms | under `ngbehavior=hsa` the transient's operating point takes the DC values, so the MDAC started detached; the controls are therefore set by `alter` around the transient |
+| the 1 pF loads set to 1e-18 F for the probe | the transient of the tests' ideal amplifier, whose outputs are current sources, stopped on a time step too small; the loads are set to 0 |
 
 ### Figures
 
