@@ -334,7 +334,7 @@ No operating point of the bench has a loop in it, so each one is solved from scr
 | plots of every `sp` run kept | 28 s a run on the RC netlist at tt 27 °C, against 16 s with each run's plots destroyed |
 | `cmfb` port through an ideal switch, open for the probe | `sp` takes the switch as open, so the admittances lost `cmfb` and the common-mode Newton step diverged at 0 V |
 | switch controls of the probe set only by their transient waveforms | under `ngbehavior=hsa` the transient's operating point takes the DC values, so the MDAC started detached; the controls are therefore set by `alter` around the transient |
-| the 1 pF loads set to 1e-18 F for the probe | the transient of the tests' ideal amplifier, whose outputs are current sources, stopped on a time step too small; the loads are set to 0 |
+| the 1 pF loads set to 1e-18 F for the probe | the transient of the tests' ideal amplifier, whose outputs were bare current sources, stopped on a time step too small, and with the loads at 0 it ran past 120 s; the loads are now set to 0 and the ideal amplifier carries 50 fF on each output |
 
 ### Figures
 
