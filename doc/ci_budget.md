@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit fe7c5b4, with the `booster` bench and the booster bias fault of step 7, on a machine with 8 cores of an AMD EPYC (as `lscpu` names it).
+CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on commit 71f0f94, with the `swing` bench's MDAC probe and MRPT at 5.5 um, on a machine with 8 cores of an AMD EPYC (as `lscpu` names it).
 
 ## Whole run
 
@@ -8,29 +8,29 @@ The run was started on a fresh clone with an empty HOME and held to two cores:
 
 ```
 git clone <project> <folder>/c && cd <folder>/c
-HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 ```
 
 `.ci/run` calls `make check`, which runs the unit tests and then `make signoff`, the README's main command. Each step prints its wall time (`step time`), and `signoff run` gives the seconds of each of its checks in `build/signoff/telescopic_ota/report.json`.
 
 | step | measured on 2 cores | plan's estimate |
 |---|---|---|
-| virtual environment and pip install, with NumPy, sympy and matplotlib | 28 s | 3 min |
-| unit tests, 918 cases (the lookup against direct ngspice runs, the layout redraw with `signoff`'s lvs, the guard-ring check on altered and drawn layouts, the step probe and the `mdac` post script against NumPy, the `loop`, `noise`, `swing`, `mdac_mc` and `booster` benches on their hand cases, the loop and noise checks on the schematic, the second-review cases and the model checks among them) | 104 s | 2 min |
+| virtual environment and pip install, with NumPy, sympy and matplotlib | 21 s | 3 min |
+| unit tests, 936 cases (the lookup against direct ngspice runs, the layout redraw with `signoff`'s lvs, the guard-ring check on altered and drawn layouts, the step probe and the `mdac` post script against NumPy, the `loop`, `noise`, `swing`, `mdac_mc` and `booster` benches on their hand cases, the loop and noise checks on the schematic, the second-review cases and the model checks among them) | 110 s | 2 min |
 | layout | 1 s | |
-| views written again: netlists, the tt 27 °C gm/ID table, its charts, the model charts and the layout picture | 25 s | 3 min, with tables, sizing, netlists and layout |
+| views written again: netlists, the tt 27 °C gm/ID table, its charts, the model charts and the layout picture | 20 s | 3 min, with tables, sizing, netlists and layout |
 | guard-ring check | 0.5 s | |
-| `signoff run`: rebuilt, thirteen views | 1 s | |
-| `signoff run`: drc | 8 s | 6 min, for drc, lvs and extraction |
+| `signoff run`: rebuilt, thirteen views | 0 s | |
+| `signoff run`: drc | 7 s | 6 min, for drc, lvs and extraction |
 | `signoff run`: lvs | 3 s | |
-| `signoff run`: pex | 10 s | |
+| `signoff run`: pex | 7 s | |
 | `signoff run`: lef | 0 s | |
-| `signoff run`: spec, the `ac`, `mdac`, `loop`, `swing` and `booster` benches at nine PVT points each, `noise` at three and `mdac_mc` with 40 samples | 516 s | 10 min, for the binding and stretch rows, and 5 min for the 40 samples |
-| `signoff run`: faults, two planted, the booster bias patch in its two entries and two entries without a patch yet | 201 s | 20 min, for eight entries |
-| `signoff run` as a whole | 718 s | |
-| `.ci/run` as a whole | 14 min 38 s | 54 min |
+| `signoff run`: spec, the `ac`, `mdac`, `loop`, `swing` and `booster` benches at nine PVT points each, `noise` at three and `mdac_mc` with 40 samples | 339 s | 10 min, for the binding and stretch rows, and 5 min for the 40 samples |
+| `signoff run`: faults, two planted, the booster bias patch in its two entries and two entries without a patch yet | 145 s | 20 min, for eight entries |
+| `signoff run` as a whole | 484 s | |
+| `.ci/run` as a whole | 10 min 37 s | 54 min |
 
-`make signoff` on a second fresh clone with an empty HOME, held to two other cores at the same time (`HOME=$(mktemp -d) taskset -c 2,3 make signoff`), took 13 min 16 s and ended SIGNOFF OPEN with exit status 0. At step 6 (commit 8fe858a) the same command ended SIGNOFF FAIL, because its `rebuilt` entries named files that only `make rebuilt` wrote, and `make check` reached `signoff run` by its own recipe.
+`make signoff` on a second fresh clone with an empty HOME, held to two other cores at the same time (`HOME=$(mktemp -d) taskset -c 2,3 make signoff`), took 8 min 31 s and ended SIGNOFF OPEN with exit status 0. At commit fe7c5b4, before the probe, the two runs took 14 min 38 s and 13 min 16 s; the machine's speed drifts by up to a factor of 2.4 (Risks, below), so the difference does not measure the probe. At step 6 (commit 8fe858a) the same command ended SIGNOFF FAIL, because its `rebuilt` entries named files that only `make rebuilt` wrote, and `make check` reached `signoff run` by its own recipe.
 
 Without the `booster` bench and the booster bias patch the spec check took 378 s at commit b912b06 (8 min 52 s in all) and 427 s at commit 25e860a, and the faults check 10 and 17 s, so the bench costs roughly 90 to 140 s of the spec check and the patch about 190 s of the faults check. The patch runs the `mdac` bench at the nine points for each of its two entries, although the `settling` entry cannot catch anything while that row fails without the patch.
 
