@@ -1,7 +1,6 @@
 """Hand check of the swing bench: the level at which the nearer cascode leaves saturation, against the band edges."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -23,13 +22,10 @@ class CheckError(Exception):
 
 def figures(output, names):
     """The named 'name = number' figures of an ngspice log, each finite."""
-    found = spice.values(output)
-    for name in names:
-        if name not in found:
-            raise CheckError(f"no figure {name} in the log")
-        if not math.isfinite(found[name]):
-            raise CheckError(f"figure {name} is {found[name]}")
-    return {name: found[name] for name in names}
+    try:
+        return spice.figures(output, names)
+    except spice.SpiceError as error:
+        raise CheckError(str(error)) from None
 
 
 def cascode_limit(values, vcm):
